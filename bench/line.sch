@@ -85,6 +85,7 @@ foreach supply 2.7 2.85 3.0 3.15 3.3 3.45 3.6
   alterparam step=0
   reset
   tran 0.2m 18m uic
+.include $ROOT/bench/code_check.spice
   let iout = (i(Voutp) - i(Voutn))/2
   meas tran current_plus find iout at=13.9m
   meas tran current_minus find iout at=17.9m
@@ -117,6 +118,7 @@ alterparam vdd=2.7
 alterparam step=1
 reset
 tran 20u 40m uic
+.include $ROOT/bench/code_check.spice
 meas tran rail_before find v(rail) at=19.9m
 let excursion = abs(v(rail) - rail_before)
 meas tran step_v max excursion from=20m to=40m

@@ -66,9 +66,7 @@ C {code_shown.sym} -800 300 0 0 {name=MODELS only_toplevel=true value=".param vd
 .include $ROOT/bench/code_register.spice
 .include $ROOT/bench/ptat.spice
 * the code is set by each row of the specification, so the deck does not
-* define it; these sources let the control block read it and the supply
-Bcode code_value 0 V=code
-Bsupply supply_value 0 V=vdd"}
+* define it"}
 C {code_shown.sym} -100 300 0 0 {name=NGSPICE only_toplevel=true value=".options abstol=1e-14 reltol=1e-4 gmin=1e-15 rshunt=1e15 method=gear itl1=1000 itl2=1000 itl4=100
 
 .control
@@ -85,29 +83,6 @@ end
 meas tran settle when error=0.01 cross=LAST
 let settle_ms = settle*1e3
 
-* the code pins must hold the code that the row asked for
-let code = code_value[length(code_value) - 1]
-let supply = supply_value[length(supply_value) - 1]
-let pins_wrong = 0
-let bit0 = code - 2*floor(code/2)
-let bit1 = floor(code/2) - 2*floor(code/4)
-let bit2 = floor(code/4) - 2*floor(code/8)
-let bit3 = floor(code/8) - 2*floor(code/16)
-if abs(v(code0)[length(v(code0)) - 1] - bit0*supply) > 0.01
-  let pins_wrong = 1
-end
-if abs(v(code1)[length(v(code1)) - 1] - bit1*supply) > 0.01
-  let pins_wrong = 1
-end
-if abs(v(code2)[length(v(code2)) - 1] - bit2*supply) > 0.01
-  let pins_wrong = 1
-end
-if abs(v(code3)[length(v(code3)) - 1] - bit3*supply) > 0.01
-  let pins_wrong = 1
-end
-if pins_wrong = 1
-  echo Error: the code pins do not hold code $&code
-  quit 1
-end
+.include $ROOT/bench/code_check.spice
 echo settle_ms = $&settle_ms
 .endc"}

@@ -77,6 +77,7 @@ setplot const
 let gm_run = 0
 let gm_27 = 0
 tran 0.2m 18m uic
+.include $ROOT/bench/code_check.spice
 let iout = (i(Voutp) - i(Voutn))/2
 meas tran current_plus find iout at=13.9m
 meas tran current_minus find iout at=17.9m
@@ -86,6 +87,7 @@ let const.gm_run = (current_plus - current_minus)/4e-3*1e9
 * ptat source
 option temp=27
 tran 0.2m 18m uic
+.include $ROOT/bench/code_check.spice
 let iout = (i(Voutp) - i(Voutn))/2
 meas tran current_plus find iout at=13.9m
 meas tran current_minus find iout at=17.9m

@@ -4,23 +4,29 @@ set ring_width 0.6
 set well_gap 3.0
 set reach [expr {$margin + $ring_width / 2.0}]
 
-set width [spevra::row_span 4 {d1/out}]
-proc reach_for {gates} {
+# every row centred on the widest, the pair rows with their dummies apart,
+# and each row's tie strapped out to its ring
+set pair_regions {a/b a/b}
+set width [spevra::row_span 6 $pair_regions]
+proc reach_for {gates {regions {}}} {
     global width reach
-    set offset [expr {($width - [spevra::row_span $gates]) / 2.0}]
+    set offset [expr {($width - [spevra::row_span $gates $regions]) / 2.0}]
     return [list reach [expr {$offset + $reach}]]
 }
 
-# n side: input pair on rail and rrep, and the tail tapped from vcm, which
-# carries a share of the tune current as the replica's tail does
-set amp_pair [spevra::pair [concat [list name amp_pair device nmos units 1 gate_a rail drain_a d1 \
-    gate_b rrep drain_b out source tail tie vss] [reach_for 4]]]
+# n side: input pair on rail and rrep, two units a device in a
+# common-centroid row, and the tail tapped from vcm, which carries a share
+# of the tune current as the replica's tail does
+set amp_pair [spevra::pair [concat [list name amp_pair device nmos units 2 gate_a rail drain_a d1 \
+    gate_b rrep drain_b out source tail tie vss] [reach_for 6 $pair_regions]]]
 set amp_tail [spevra::row [concat [list name amp_tail device nmos gates {vss vcm vss} \
-    regions {vss vss tail tail} sides {bottom bottom bottom} tracks {tail vss} tie vss] [reach_for 3]]]
+    regions {vss vss tail/vss vss} sides {bottom bottom bottom} tracks {tail vss} tie vss] \
+    [reach_for 3 {tail/vss}]]]
 
-# p side: mirror load, diode on the rail input, output on the rrep input
-set amp_load [spevra::row [concat [list name amp_load device pmos gates {vdd d1 d1 vdd} \
-    regions {vdd vdd d1/out vdd vdd} sides {bottom top top bottom} tracks {d1 vdd out} tie vdd] [reach_for 4]]]
+# p side: mirror load as a common-centroid pair, diode on the rail input,
+# output on the rrep input
+set amp_load [spevra::pair [concat [list name amp_load device pmos units 2 gate_a d1 drain_a d1 \
+    gate_b d1 drain_b out source vdd tie vdd] [reach_for 6 $pair_regions]]]
 
 proc place_rows {cells width base} {
     global gap

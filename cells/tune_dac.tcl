@@ -47,9 +47,13 @@ set n_high [inverter_row tune_inv_n23 nmos vss 2 3]
 set bias [spevra::row [concat [list name tune_bias device pmos gates {vdd gref vss iref iref} \
     regions {vdd vdd "" gref "" iref} sides {bottom bottom top top top} tracks {vdd gref iref} tie vdd] \
     [reach_for $bias_x [spevra::row_span 5] $right_edge]]]
-set cascode_width [expr {3 * $cascode_l + 4 * $spevra::sd}]
-set cascode [spevra::row [concat [list name tune_cascode device pmos gates {vdd iref vdd} \
-    regions {cas cas rrep rrep} sides {bottom top bottom} tracks {cas rrep} tie vdd \
+# the cascode's one dummy stands apart on vdd, so that no p+ region but the
+# cascode's own drain lies on rrep; a dummy on the cas end would need a
+# strap to the ring across the inverter row beside it
+set cascode_regions {cas rrep/vdd vdd}
+set cascode_width [spevra::row_span 2 $cascode_regions $cascode_l]
+set cascode [spevra::row [concat [list name tune_cascode device pmos gates {iref vdd} \
+    regions $cascode_regions sides {top bottom} tracks {cas rrep} tie vdd \
     w $cascode_w l $cascode_l] [reach_for $cascode_x $cascode_width $right_edge]]]
 
 # placement, bottom up: n-type logic, then in the well the p-type logic

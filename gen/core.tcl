@@ -64,23 +64,32 @@ proc spevra::core_half {name prefix device tie node base o} {
     # turned end for end
     set lower_count [expr {($tail_units + 1) / 2}]
     set upper_count [expr {$tail_units / 2}]
-    set tail_width [spevra::row_span [expr {$lower_count + 2}]]
-    set pair_width [spevra::row_span [expr {2 * $units + 2}]]
-    set width [expr {max($tail_width, $pair_width)}]
-    set reach [expr {$margin + $ring_width / 2.0}]
-
-    set rows {}
-    foreach {row count side flip} [list lower $lower_count bottom 0 upper $upper_count top 1] {
+    set tail_regions {}
+    foreach count [list $lower_count $upper_count] {
         set unit_regions {}
         for {set j 0} {$j <= $count} {incr j} {
             lappend unit_regions [expr {$j % 2 ? $node : $tie}]
         }
-        set regions [concat [lindex $unit_regions 0] $unit_regions [lindex $unit_regions end]]
+        lappend tail_regions [spevra::dummy_regions $unit_regions $tie]
+    }
+    set tail_width [spevra::row_span [expr {$lower_count + 2}] [lindex $tail_regions 0]]
+
+    # the pair row, whose dummies stand apart on the tie net at both ends
+    set pair_width [spevra::row_span [expr {2 * $units + 2}] {a/b a/b}]
+    set width [expr {max($tail_width, $pair_width)}]
+    set reach [expr {$margin + $ring_width / 2.0}]
+
+    set rows {}
+    foreach {row count side flip} [list lower $lower_count bottom 0 upper $upper_count top 1] regions $tail_regions {
         if {$flip} {
-            set regions [lreverse $regions]
+            set turned {}
+            foreach region [lreverse $regions] {
+                lappend turned [join [lreverse [split $region /]] /]
+            }
+            set regions $turned
         }
         set gates [concat $tie [lrepeat $count vcm] $tie]
-        set row_width [spevra::row_span [llength $gates]]
+        set row_width [spevra::row_span [llength $gates] $regions]
         set x [expr {($width - $row_width) / 2.0}]
         dict set rows $row [list [spevra::row [list name ${name}_${prefix}_tail_$row device $device \
             gates $gates regions $regions sides [lrepeat [llength $gates] $side] \
@@ -91,7 +100,7 @@ proc spevra::core_half {name prefix device tie node base o} {
     if {$diode} {
         set pattern [expr {$units == 1 ? "AB" : [string repeat ABBA [expr {$units / 2}]]}]
         set regions [string map {da vcm db vcm} [spevra::pair_regions $pattern $node da db]]
-        set regions [concat [lindex $regions 0] $regions [lindex $regions end]]
+        set regions [spevra::dummy_regions $regions $tie]
         set gates [concat $tie [lrepeat [string length $pattern] vcm] $tie]
         set sides [concat bottom [lrepeat [string length $pattern] top] bottom]
         set pair [spevra::row [list name ${name}_${prefix}_pair device $device gates $gates \

@@ -80,16 +80,13 @@ proc spevra::pair {params} {
             lappend sides bottom
         }
     }
-    set left [lindex $unit_regions 0]
-    set right [lindex $unit_regions end]
     set regions $unit_regions
     for {set k 0} {$k < $dummies} {incr k} {
         set gates [linsert $gates 0 $tie]
         lappend gates $tie
         set sides [linsert $sides 0 bottom]
         lappend sides bottom
-        set regions [linsert $regions 0 $left]
-        lappend regions $right
+        set regions [spevra::dummy_regions $regions $tie]
     }
 
     return [spevra::row [dict create kit [dict get $o kit] name [dict get $o name] \

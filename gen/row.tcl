@@ -90,7 +90,7 @@ proc spevra::row {params} {
         }
     }
     foreach net [concat $left_nets $right_nets] {
-        if {$net ne "" && $net ni $tracks} {
+        if {$net ne "" && $net ni $tracks && !($net eq $tie && ([lindex $regions 0] eq $tie || [lindex $regions end] eq $tie))} {
             spevra::fail row "argument tracks: region net '$net' has no track"
         }
     }
@@ -204,6 +204,28 @@ proc spevra::row {params} {
         spevra::rect m1 $x1 $spevra::cut_inset $x2 [expr {$w - $spevra::cut_inset}]
     }
 
+    # a dummy, gate and both regions on the tie net, has its regions joined
+    # across the gate, so that a tie region between a dummy and a break
+    # needs no track
+    if {$tie ne ""} {
+        for {set k 0} {$k < $count} {incr k} {
+            if {[lindex $gates $k] ne $tie} continue
+            set gx [lindex $gate_x $k]
+            set left_part ""
+            set right_part ""
+            foreach part $parts {
+                lassign $part part_net x
+                if {$x < $gx} {set left_part $part}
+                if {$x > $gx && $right_part eq ""} {set right_part $part}
+            }
+            if {[lindex $left_part 0] eq $tie && [lindex $right_part 0] eq $tie} {
+                set y [expr {$w / 2.0}]
+                spevra::rect m1 [expr {[lindex $left_part 1] + 0.1}] [expr {$y - 0.15}] \
+                    [expr {[lindex $right_part 1] + $sd - 0.1}] [expr {$y + 0.15}]
+            }
+        }
+    }
+
     # metal2 tracks over the diffusion
     set count_tracks [llength $tracks]
     if {$count_tracks == 1} {
@@ -269,4 +291,15 @@ proc spevra::unit {params} {
         device [dict get $o device] gates [list [dict get $o gate]] \
         regions [list [dict get $o source] [dict get $o drain]] sides top \
         labels [dict get $o labels]]]
+}
+
+# region nets with one dummy gate at each end: a dummy stands on the tie net
+# alone, and where the row ends on another net the diffusion is broken
+# before it, so that no dummy puts current into a signal node
+proc spevra::dummy_regions {regions tie} {
+    set first [lindex $regions 0]
+    set last [lindex $regions end]
+    if {$first ne $tie} {lset regions 0 "$tie/$first"}
+    if {$last ne $tie} {lset regions end "$last/$tie"}
+    return [concat [list $tie] $regions [list $tie]]
 }

@@ -59,6 +59,7 @@ declare -A bits_of=([0]=0000 [1]=0001 [5]=0101 [8]=1000 [10]=1010 [15]=1111)
     echo "* code pins at dc"
     echo ".include code_register.spice"
     echo ".param vdd=$vdd"
+    echo "vsupply vdd 0 {vdd}"
     echo ".param code=0"
     echo ".control"
     for code in 0 1 5 8 10 15; do
@@ -86,6 +87,7 @@ cat > "$out/register_supply.spice" <<'EOF'
 * code pins follow vdd
 .include code_register.spice
 .param vdd=2.7
+vsupply vdd 0 {vdd}
 .param code=10
 .control
 op
@@ -106,6 +108,7 @@ cat > "$out/register_sweep.spice" <<'EOF'
 .include code_register.spice
 .param vdd=3.3
 .param code=5
+vsupply vdd 0 {vdd}
 vsweep sweep 0 0
 rsweep sweep 0 1k
 .control
@@ -137,17 +140,41 @@ check "register code 15 holds through a transient" "pins_match register_sweep ho
 
 # garbled and missing parameters
 for code in 16 -1 8.5; do
-    printf '* garbled code\n.include code_register.spice\n.param vdd=%s\n.param code=%s\n.control\nop\nprint v(code0)\n.endc\n.end\n' \
+    printf '* garbled code\n.include code_register.spice\n.param vdd=%s\nvsupply vdd 0 {vdd}\n.param code=%s\n.control\nop\nprint v(code0)\n.endc\n.end\n' \
         "$vdd" "$code" > "$out/garbled_$code.spice"
     check "code $code fails the run" "! spice garbled_$code && grep -q 'MIF-ERROR - model: code_flop0' $out/garbled_$code.log"
 done
-printf '* code stepped out of range\n.include code_register.spice\n.param vdd=%s\n.param code=8\n.control\nop\nalterparam code=16\nreset\nop\n.endc\n.end\n' \
+printf '* code stepped out of range\n.include code_register.spice\n.param vdd=%s\nvsupply vdd 0 {vdd}\n.param code=8\n.control\nop\nalterparam code=16\nreset\nop\n.endc\n.end\n' \
     "$vdd" > "$out/stepped_16.spice"
 check "alterparam code 16 fails the run" "! spice stepped_16 && grep -q 'MIF-ERROR - model: code_flop0' $out/stepped_16.log"
-printf '* no code\n.include code_register.spice\n.param vdd=%s\n.control\nop\n.endc\n.end\n' "$vdd" > "$out/no_code.spice"
+printf '* no code\n.include code_register.spice\n.param vdd=%s\nvsupply vdd 0 {vdd}\n.control\nop\n.endc\n.end\n' "$vdd" > "$out/no_code.spice"
 check "missing code fails the run" "! spice no_code && grep -q 'Undefined parameter \[code\]' $out/no_code.log"
 printf '* no supply\n.include code_register.spice\n.param code=8\n.control\nop\n.endc\n.end\n' > "$out/no_supply.spice"
 check "missing vdd fails the run" "! spice no_supply && grep -q 'Undefined parameter \[vdd\]' $out/no_supply.log"
+
+# the pins follow the supply node through a step, as a register on the same vdd
+cat > "$out/register_step.spice" <<'EOF2'
+* code pins through a supply step
+.include code_register.spice
+.param vdd=2.7
+.param code=10
+vsupply vdd 0 pwl(0 2.7 10u 2.7 20u 3.6)
+.control
+tran 100n 40u
+meas tran before_pin0 find v(code0) at=9u
+meas tran before_pin1 find v(code1) at=9u
+meas tran before_pin2 find v(code2) at=9u
+meas tran before_pin3 find v(code3) at=9u
+meas tran after_pin0 find v(code0) at=39u
+meas tran after_pin1 find v(code1) at=39u
+meas tran after_pin2 find v(code2) at=39u
+meas tran after_pin3 find v(code3) at=39u
+.endc
+.end
+EOF2
+check "register step runs" "spice register_step"
+check "register code 10 pins at 2.7 V before the step" "pins_match register_step before 1010 2.7"
+check "register code 10 pins at 3.6 V after the step" "pins_match register_step after 1010 3.6"
 
 # d_cosim: one level a clock period, set half a period before each rising edge
 # (1 us, 2 us and so on). The frames are 0101, 1010, 111 (cut short) and 0001.

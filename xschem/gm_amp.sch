@@ -15,7 +15,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=ML1
 l=10u
 w=2u
 ng=1
-m=1
+m=2
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -27,7 +27,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 160 -300 0 0 {name=ML2
 l=10u
 w=2u
 ng=1
-m=1
+m=2
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -40,7 +40,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MA1
 l=10u
 w=2u
 ng=1
-m=1
+m=2
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -52,7 +52,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 160 -100 0 0 {name=MA2
 l=10u
 w=2u
 ng=1
-m=1
+m=2
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -81,8 +81,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 460 -130 0 1 {name=p27 lab=d1}
-C {lab_pin.sym} 460 -70 0 1 {name=p28 lab=d1}
+C {lab_pin.sym} 460 -130 0 1 {name=p27 lab=vss}
+C {lab_pin.sym} 460 -70 0 1 {name=p28 lab=vss}
 C {lab_pin.sym} 420 -100 0 0 {name=p29 lab=vss}
 C {lab_pin.sym} 460 -100 0 1 {name=p30 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=MD4
@@ -93,8 +93,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -130 0 1 {name=p31 lab=out}
-C {lab_pin.sym} 620 -70 0 1 {name=p32 lab=out}
+C {lab_pin.sym} 620 -130 0 1 {name=p31 lab=vss}
+C {lab_pin.sym} 620 -70 0 1 {name=p32 lab=vss}
 C {lab_pin.sym} 580 -100 0 0 {name=p33 lab=vss}
 C {lab_pin.sym} 620 -100 0 1 {name=p34 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 40 0 0 {name=MD5
@@ -105,7 +105,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 540 10 0 1 {name=p35 lab=tail}
-C {lab_pin.sym} 540 70 0 1 {name=p36 lab=tail}
+C {lab_pin.sym} 540 10 0 1 {name=p35 lab=vss}
+C {lab_pin.sym} 540 70 0 1 {name=p36 lab=vss}
 C {lab_pin.sym} 500 40 0 0 {name=p37 lab=vss}
 C {lab_pin.sym} 540 40 0 1 {name=p38 lab=vss}

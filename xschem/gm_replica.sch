@@ -96,9 +96,9 @@ m=2
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -390 0 1 {name=p101 lab=vcm}
+C {lab_pin.sym} 820 -390 0 1 {name=p101 lab=rrep}
 C {lab_pin.sym} 780 -420 0 0 {name=p102 lab=rrep}
-C {lab_pin.sym} 820 -450 0 1 {name=p103 lab=vcm}
+C {lab_pin.sym} 820 -450 0 1 {name=p103 lab=rrep}
 C {lab_pin.sym} 820 -420 0 1 {name=p104 lab=rrep}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -280 0 0 {name=MP5
 l=10u
@@ -108,9 +108,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -250 0 1 {name=p105 lab=ps}
+C {lab_pin.sym} 820 -250 0 1 {name=p105 lab=rrep}
 C {lab_pin.sym} 780 -280 0 0 {name=p106 lab=rrep}
-C {lab_pin.sym} 820 -310 0 1 {name=p107 lab=ps}
+C {lab_pin.sym} 820 -310 0 1 {name=p107 lab=rrep}
 C {lab_pin.sym} 820 -280 0 1 {name=p108 lab=rrep}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 80 0 0 {name=MN4
 l=10u
@@ -120,9 +120,9 @@ m=2
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 50 0 1 {name=p109 lab=vcm}
+C {lab_pin.sym} 820 50 0 1 {name=p109 lab=vss}
 C {lab_pin.sym} 780 80 0 0 {name=p110 lab=vss}
-C {lab_pin.sym} 820 110 0 1 {name=p111 lab=vcm}
+C {lab_pin.sym} 820 110 0 1 {name=p111 lab=vss}
 C {lab_pin.sym} 820 80 0 1 {name=p112 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 210 0 0 {name=MN5
 l=10u
@@ -132,7 +132,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 180 0 1 {name=p113 lab=ns}
+C {lab_pin.sym} 820 180 0 1 {name=p113 lab=vss}
 C {lab_pin.sym} 780 210 0 0 {name=p114 lab=vss}
-C {lab_pin.sym} 820 240 0 1 {name=p115 lab=ns}
+C {lab_pin.sym} 820 240 0 1 {name=p115 lab=vss}
 C {lab_pin.sym} 820 210 0 1 {name=p116 lab=vss}

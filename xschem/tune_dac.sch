@@ -321,18 +321,6 @@ C {lab_pin.sym} 820 0 0 0 {name=p84 lab=code3}
 C {lab_pin.sym} 860 0 0 1 {name=p85 lab=vss}
 C {lab_pin.sym} 860 30 0 1 {name=p86 lab=vss}
 C {lab_pin.sym} 860 -60 0 1 {name=p87 lab=n3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -120 0 0 {name=MDK
-l=1.6u
-w=1.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1540 -120 0 0 {name=p100 lab=vdd}
-C {lab_pin.sym} 1580 -120 0 1 {name=p101 lab=vdd}
-C {lab_pin.sym} 1580 -150 0 1 {name=p102 lab=cas}
-C {lab_pin.sym} 1580 -90 0 1 {name=p103 lab=cas}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -120 0 0 {name=MDR
 l=1.6u
 w=1.3u
@@ -343,8 +331,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1680 -120 0 0 {name=p104 lab=vdd}
 C {lab_pin.sym} 1720 -120 0 1 {name=p105 lab=vdd}
-C {lab_pin.sym} 1720 -150 0 1 {name=p106 lab=rrep}
-C {lab_pin.sym} 1720 -90 0 1 {name=p107 lab=rrep}
+C {lab_pin.sym} 1720 -150 0 1 {name=p106 lab=vdd}
+C {lab_pin.sym} 1720 -90 0 1 {name=p107 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 20 0 0 {name=MDP0
 l=10u
 w=2u
