@@ -17,14 +17,13 @@ proc reach_for {x width right_edge} {
         reach_right [expr {$right_edge - $x - $width + $reach_ring}]]
 }
 
-# mirror array: the switch of each stack sits at its cas end, so that a
-# branch switched off holds its inner node near vdd, where its junction
-# does not leak into cas; the half-unit branch has a switch that is
-# always on
+# mirror array: each branch's units join on its own inner net, and one
+# switch stack for each branch joins that net to cas, so that an off branch
+# leaks through four switches in place of fifteen; the half-unit branch, a
+# stack of two units, is always on and goes straight to cas
 set mirror [spevra::mirror [list name tune_mirror device pmos weights {1 2 4 8} reference 0 \
-    depth 1 rows 8 switch_end drain gate gref source vdd drains {cas cas cas cas} \
-    switches {n0 n1 n2 n3} extra {{cas 1 2 vss}} \
-    reach $reach_left reach_right $reach_ring route 0 labels 0]]
+    depth 1 rows 8 gate gref source vdd drains {b0 b1 b2 b3} \
+    extra {{cas 1 2 ""}} reach $reach_left reach_right $reach_ring route 0 labels 0]]
 set right_edge [spevra::geometry $mirror width]
 
 # code inverters from long units, and the cascode and its bias
@@ -40,6 +39,18 @@ set p_low [inverter_row tune_inv_p01 pmos vdd 0 1]
 set p_high [inverter_row tune_inv_p23 pmos vdd 2 3]
 set n_low [inverter_row tune_inv_n01 nmos vss 0 1]
 set n_high [inverter_row tune_inv_n23 nmos vss 2 3]
+
+# branch switches, two units in series so that an off branch sees a
+# stack below threshold, in pairs that share their cas region
+proc switch_row {name first second} {
+    global logic_x right_edge
+    set regions [list vdd vdd/b$first "" cas "" b$second/vdd vdd]
+    set params [list name $name device pmos gates [list vdd n$first n$first n$second n$second vdd] \
+        regions $regions sides {bottom top top top top bottom} tracks [list b$first cas b$second] tie vdd]
+    return [spevra::row [concat $params [reach_for $logic_x [spevra::row_span 6 $regions] $right_edge]]]
+}
+set switch_low [switch_row tune_switch01 0 1]
+set switch_high [switch_row tune_switch23 2 3]
 
 # the reference unit and its always-on switch share one row with the
 # cascode bias stack, so that gref and iref each hold one p+ region and
@@ -81,7 +92,7 @@ proc stack_up {levels base} {
 lassign [stack_up [list [list $n_low $logic_x] [list $n_high $logic_x]] 0] n_rows n_top
 set well_base [expr {$n_top + $margin + $ring_width + $well_gap + 1.0 + $ring_width + $margin}]
 lassign [stack_up [list [list $p_low $logic_x $cascode $cascode_x] [list $p_high $logic_x] \
-    [list $bias $bias_x]] $well_base] p_rows p_top
+    [list $bias $bias_x] [list $switch_low $logic_x] [list $switch_high $logic_x]] $well_base] p_rows p_top
 lassign [spevra::geometry $mirror bbox] mx1 my1 mx2 my2
 set mirror_y [expr {$p_top + $gap - $my1}]
 set top [expr {$mirror_y + $my2}]
@@ -117,8 +128,7 @@ dict for {net x} [spevra::geometry $mirror switch_lines] {
 }
 set taken [spevra::geometry $mirror taken]
 
-lassign [spevra::route $rows {code0 code1 code2 code3 gref iref cas:track rrep:track vdd:track} $taken] ports taken
-spevra::route [concat $n_rows [lsearch -all -inline -index 0 $p_rows tune_bias]] vss $taken
+lassign [spevra::route $rows {code0 code1 code2 code3 n0 n1 n2 n3 b0 b1 b2 b3 gref iref vss cas:track rrep:track vdd:track} $taken] ports taken
 
 # ports
 foreach net {code0 code1 code2 code3 iref rrep} {

@@ -47,7 +47,7 @@ proc spevra::join_stacks {stacks tie dummies} {
     for {set k 0} {$k < $dummies} {incr k} {
         set gates [concat [list $tie] $gates [list $tie]]
         set sides [concat bottom $sides bottom]
-        set regions [concat [list [lindex $regions 0]] $regions [list [lindex $regions end]]]
+        set regions [spevra::dummy_regions $regions $tie]
     }
     return [list $gates $regions $sides]
 }

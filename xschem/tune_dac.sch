@@ -9,24 +9,22 @@ N -180 -500 -180 -470 {lab=cbm}
 N 20 -530 20 -500 {lab=ref_inner}
 N 20 -500 20 -470 {lab=ref_inner}
 N 20 -410 20 -390 {lab=gref}
-N 260 -530 260 -500 {lab=branch0_inner}
-N 260 -500 260 -470 {lab=branch0_inner}
-N 260 -410 260 -360 {lab=cas}
-N 460 -530 460 -500 {lab=branch1_inner[1:0]}
-N 460 -500 460 -470 {lab=branch1_inner[1:0]}
-N 460 -410 460 -360 {lab=cas}
-N 660 -530 660 -500 {lab=branch2_inner[3:0]}
-N 660 -500 660 -470 {lab=branch2_inner[3:0]}
-N 660 -410 660 -360 {lab=cas}
-N 860 -530 860 -500 {lab=branch3_inner[7:0]}
-N 860 -500 860 -470 {lab=branch3_inner[7:0]}
-N 860 -410 860 -360 {lab=cas}
+N 260 -530 260 -500 {lab=b0}
+N 260 -500 260 -470 {lab=b0}
+N 260 -410 260 -390 {lab=s0}
+N 460 -530 460 -500 {lab=b1}
+N 460 -500 460 -470 {lab=b1}
+N 460 -410 460 -390 {lab=s1}
+N 660 -530 660 -500 {lab=b2}
+N 660 -500 660 -470 {lab=b2}
+N 660 -410 660 -390 {lab=s2}
+N 860 -530 860 -500 {lab=b3}
+N 860 -500 860 -470 {lab=b3}
+N 860 -410 860 -390 {lab=s3}
 N 1060 -650 1060 -620 {lab=half_top}
 N 1060 -620 1060 -590 {lab=half_top}
-N 1060 -530 1060 -500 {lab=half_middle}
-N 1060 -500 1060 -470 {lab=half_middle}
-N 1060 -410 1060 -360 {lab=cas}
-N 260 -360 1260 -360 {lab=cas}
+N 1060 -530 1060 -500 {lab=cas}
+N 1060 -360 1260 -360 {lab=cas}
 N 1260 -360 1260 -330 {lab=cas}
 N 260 -90 260 -60 {lab=n0}
 N 260 -60 260 -30 {lab=n0}
@@ -107,7 +105,7 @@ spiceprefix=X
 C {lab_pin.sym} 220 -560 0 0 {name=p23 lab=gref}
 C {lab_pin.sym} 260 -560 0 1 {name=p24 lab=vdd}
 C {lab_pin.sym} 260 -590 0 1 {name=p25 lab=vdd}
-C {lab_pin.sym} 260 -500 0 1 {name=p26 lab=branch0_inner}
+C {lab_pin.sym} 260 -500 0 1 {name=p26 lab=b0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -440 0 0 {name=MS0
 l=10u
 w=2u
@@ -129,8 +127,8 @@ spiceprefix=X
 C {lab_pin.sym} 420 -560 0 0 {name=p29 lab=gref}
 C {lab_pin.sym} 460 -560 0 1 {name=p30 lab=vdd}
 C {lab_pin.sym} 460 -590 0 1 {name=p31 lab=vdd}
-C {lab_pin.sym} 460 -500 0 1 {name=p32 lab=branch1_inner[1:0]}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 -440 0 0 {name=MS1[1:0]
+C {lab_pin.sym} 460 -500 0 1 {name=p32 lab=b1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -440 0 0 {name=MS1
 l=10u
 w=2u
 ng=1
@@ -151,8 +149,8 @@ spiceprefix=X
 C {lab_pin.sym} 620 -560 0 0 {name=p35 lab=gref}
 C {lab_pin.sym} 660 -560 0 1 {name=p36 lab=vdd}
 C {lab_pin.sym} 660 -590 0 1 {name=p37 lab=vdd}
-C {lab_pin.sym} 660 -500 0 1 {name=p38 lab=branch2_inner[3:0]}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -440 0 0 {name=MS2[3:0]
+C {lab_pin.sym} 660 -500 0 1 {name=p38 lab=b2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -440 0 0 {name=MS2
 l=10u
 w=2u
 ng=1
@@ -173,8 +171,8 @@ spiceprefix=X
 C {lab_pin.sym} 820 -560 0 0 {name=p41 lab=gref}
 C {lab_pin.sym} 860 -560 0 1 {name=p42 lab=vdd}
 C {lab_pin.sym} 860 -590 0 1 {name=p43 lab=vdd}
-C {lab_pin.sym} 860 -500 0 1 {name=p44 lab=branch3_inner[7:0]}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 -440 0 0 {name=MS3[7:0]
+C {lab_pin.sym} 860 -500 0 1 {name=p44 lab=b3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -440 0 0 {name=MS3
 l=10u
 w=2u
 ng=1
@@ -206,18 +204,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1020 -560 0 0 {name=p51 lab=gref}
 C {lab_pin.sym} 1060 -560 0 1 {name=p52 lab=vdd}
-C {lab_pin.sym} 1060 -500 0 1 {name=p53 lab=half_middle}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -440 0 0 {name=MSH
-l=10u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 -440 0 0 {name=p54 lab=vss}
-C {lab_pin.sym} 1060 -440 0 1 {name=p55 lab=vdd}
-C {lab_pin.sym} 260 -360 0 0 {name=p56 lab=cas}
+C {lab_pin.sym} 1060 -500 0 1 {name=p53 lab=cas}
+C {lab_pin.sym} 1060 -360 0 0 {name=p56 lab=cas}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -300 0 0 {name=MCAS
 l=1.6u
 w=1.3u
@@ -430,3 +418,51 @@ C {lab_pin.sym} 1580 160 0 1 {name=p137 lab=vss}
 C {lab_pin.sym} 1580 130 0 1 {name=p138 lab=n3}
 C {lab_pin.sym} 1580 190 0 1 {name=p139 lab=n3}
 C {lab_pin.sym} -20 -440 0 0 {name=p200 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -360 0 0 {name=MS0B
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 -390 0 1 {name=p300 lab=s0}
+C {lab_pin.sym} 260 -330 0 1 {name=p301 lab=cas}
+C {lab_pin.sym} 220 -360 0 0 {name=p302 lab=n0}
+C {lab_pin.sym} 260 -360 0 1 {name=p303 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -360 0 0 {name=MS1B
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 460 -390 0 1 {name=p304 lab=s1}
+C {lab_pin.sym} 460 -330 0 1 {name=p305 lab=cas}
+C {lab_pin.sym} 420 -360 0 0 {name=p306 lab=n1}
+C {lab_pin.sym} 460 -360 0 1 {name=p307 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -360 0 0 {name=MS2B
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 660 -390 0 1 {name=p308 lab=s2}
+C {lab_pin.sym} 660 -330 0 1 {name=p309 lab=cas}
+C {lab_pin.sym} 620 -360 0 0 {name=p310 lab=n2}
+C {lab_pin.sym} 660 -360 0 1 {name=p311 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -360 0 0 {name=MS3B
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 860 -390 0 1 {name=p312 lab=s3}
+C {lab_pin.sym} 860 -330 0 1 {name=p313 lab=cas}
+C {lab_pin.sym} 820 -360 0 0 {name=p314 lab=n3}
+C {lab_pin.sym} 860 -360 0 1 {name=p315 lab=vdd}
