@@ -17,7 +17,7 @@ CONFIGS := signoff/spoilt_gm.toml
 
 LAYOUTS := $(CELLS:%=$(GDS_DIR)/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := build/bench/dc.spice build/bench/core_dc.spice build/bench/tune.spice build/bench/dac_tune.spice build/bench/line.spice build/bench/startup.spice build/bench/temp.spice build/bench/noise.spice build/bench/cm2f.spice
+BENCHES := build/bench/dc.spice build/bench/core_dc.spice build/bench/tune.spice build/bench/dac_tune.spice build/bench/line.spice build/bench/startup.spice build/bench/temp.spice build/bench/noise.spice build/bench/cm2f.spice build/bench/cm.spice
 
 .PHONY: all layouts netlists benches signoff test clean
 

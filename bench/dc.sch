@@ -34,14 +34,17 @@ C {lab_pin.sym} 660 -280 0 1 {name=p44 lab=vd_points}
 C {lab_pin.sym} 660 -220 0 1 {name=p45 lab=GND}
 C {vcvs.sym} 380 -250 0 0 {name=Einp value=0.5}
 C {lab_pin.sym} 380 -280 0 1 {name=p22 lab=inp}
-C {lab_pin.sym} 380 -220 0 1 {name=p23 lab=cm}
+C {lab_pin.sym} 380 -220 0 1 {name=p23 lab=incm}
 C {lab_pin.sym} 340 -270 0 0 {name=p24 lab=vd}
 C {lab_pin.sym} 340 -230 0 0 {name=p25 lab=GND}
 C {vcvs.sym} 520 -250 0 0 {name=Einn value=-0.5}
 C {lab_pin.sym} 520 -280 0 1 {name=p26 lab=inn}
-C {lab_pin.sym} 520 -220 0 1 {name=p27 lab=cm}
+C {lab_pin.sym} 520 -220 0 1 {name=p27 lab=incm}
 C {lab_pin.sym} 480 -270 0 0 {name=p28 lab=vd}
 C {lab_pin.sym} 480 -230 0 0 {name=p29 lab=GND}
+C {vsource.sym} 780 -250 0 0 {name=Vincm value="\{cm_offset\}" savecurrent=false}
+C {lab_pin.sym} 780 -280 0 1 {name=p46 lab=incm}
+C {lab_pin.sym} 780 -220 0 1 {name=p47 lab=cm}
 C {vsource.sym} 100 0 0 0 {name=Voutp value=0 savecurrent=false}
 C {lab_pin.sym} 100 -30 0 1 {name=p30 lab=outp}
 C {lab_pin.sym} 100 30 0 1 {name=p31 lab=cm}
@@ -69,6 +72,7 @@ C {code_shown.sym} -800 300 0 0 {name=MODELS only_toplevel=true value=".param vd
 .param direction=1
 .param points=0
 .param held=0
+.param cm_offset=0
 .lib cornerMOShv.lib mos_tt
 .include $ROOT/bench/code_register.spice
 .include $ROOT/bench/ptat.spice

@@ -43,6 +43,20 @@ The specification is the locked set of files signoff/*.limits.toml, copied uncha
 | tune_dac | PMOS mirror array of 1, 2, 4 and 8 units plus a half unit, with switches at the cas end of each stack, one shared cascode into rrep, the reference beside its cascode bias, and code inverters from long units |
 | spoilt_gm | gm_core, gm_regulator and tune_dac laid out whole |
 
+### Pins of spoilt_gm
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 2.7 V to 3.6 V, ground and substrate |
+| inp, inn | input | differential input, common mode at vcm (see the input common-mode range below) |
+| outp, outn | output | differential output current, held at vcm by the load |
+| vcm | output | common-mode reference from the replica |
+| iref | input | tune reference current sunk from the pin. Every bench sinks it with the PTAT model of bench/ptat.spice (an ideal current source to vss) and puts 1 pF from the pin to vss for the reference's output |
+| code0 to code3 | input | tune code, 0 V or vdd, from a register on the same vdd (the code pins follow the supply node in every bench) |
+| rail | output | regulated cell supply, for probing and for further cores |
+
+The input common mode must stay within -30 mV and +10 mV of vcm for gm_mid and gm_flatness to hold at tt, 27 C (cm study in *Design review*, section Findings after the first sign-off).
+
 Every cell is drawn by a recipe in cells/ and has an xschem schematic in xschem/. doc/spoilt_source.md holds the hand analysis that chose r, doc/current_budget.md the current of each branch, and doc/design_review.rst the project's table of the design review.
 
 ## Benches
@@ -55,6 +69,7 @@ Every cell is drawn by a recipe in cells/ and has an xschem schematic in xschem/
 | startup | settling of the rail after a 1 ms vdd ramp at codes 0, 8 and 15 |
 | loop | phase margin of the rail loop by Tian's probe, inserted into the extracted netlist by bench/loop.py |
 | tune | Gm at every code |
+| cm | Gm and the common-mode output current with the input common mode at vcm and 30 mV above and below it, outputs at vcm |
 | noise, cm2f | input-referred noise from 1 Hz to 1 kHz, and the common-mode current at twice the signal frequency |
 | budget | current of each branch, from ammeters inserted into the extracted netlist by bench/budget.py |
 | core_dc, dac_tune | gm_core and tune_dac on their own |
