@@ -27,12 +27,15 @@ layouts: $(LAYOUTS)
 netlists: $(NETLISTS)
 benches: $(BENCHES)
 
+# the kit is checked before the old layout is removed, so that a wrong
+# PDK_ROOT loses nothing already built
 $(GDS_DIR)/%.gds: $(RECIPE_DIR)/%.tcl $(GENERATORS)
+	@test -f "$(MAGICRC)" || { echo "PDK_ROOT '$(PDK_ROOT)' holds no ihp-sg13g2 (no $(MAGICRC))" >&2; exit 1; }
 	@rm -f $@
 	@mkdir -p $(@D) $(LOG_DIR)
 	SPEVRA_RECIPE=$< SPEVRA_GDS=$@ SPEVRA_LEF=$(LEF_DIR)/$*.lef $(MAGIC) gen/run.tcl > $(LOG_DIR)/$*.magic.log 2>&1 \
 		|| { grep -h '^spevra' $(LOG_DIR)/$*.magic.log >&2; rm -f $@; exit 1; }
-	@test -s $@
+	@test -s $@ || { echo "$<: magic exited 0 but wrote no $@ (see $(LOG_DIR)/$*.magic.log)" >&2; exit 1; }
 
 include mk/xschem.mk
 include mk/code.mk

@@ -115,6 +115,8 @@ def read_expected(path):
         if name in rings:
             fail(f"ring {name} is listed twice")
         rings[name] = {"name": name, "kind": kind, "around": around}
+    if not rings:
+        fail("declares no ring")
     return cell, devices, groups, rings
 
 

@@ -26,10 +26,16 @@ proc spevra::check_kit {generator kit} {
     }
 }
 
-proc spevra::on_grid {generator name value} {
-    if {![string is double -strict $value]} {
+# plain decimals only, so that NaN and Inf are refused
+proc spevra::number {generator name value} {
+    if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         spevra::fail $generator "argument $name: '$value' is not a number"
     }
+    return $value
+}
+
+proc spevra::on_grid {generator name value} {
+    spevra::number $generator $name $value
     set steps [expr {$value / $spevra::grid}]
     if {abs($steps - round($steps)) > 1e-6} {
         spevra::fail $generator "argument $name: $value um is off the $spevra::grid um grid"
@@ -55,12 +61,45 @@ proc spevra::snap {value} {
     return [format %.3f [expr {round($value / $spevra::grid) * $spevra::grid}]]
 }
 
+# length for a message
+proc spevra::um {value} {
+    return [string trimright [string trimright [format %.3f $value] 0] .]
+}
+
+# a failed generator deletes every cell it has created, so that a retry
+# under the same names can draw again
+proc spevra::generator {name arguments body} {
+    proc ::spevra::$name $arguments [list spevra::atomic $body]
+}
+
+proc spevra::atomic {body} {
+    set start [llength $spevra::created]
+    set edit [cellname list window]
+    set status [catch {uplevel 1 $body} result options]
+    if {$status != 1} {
+        return $result
+    }
+    set made [lrange $spevra::created $start end]
+    set spevra::created [lrange $spevra::created 0 [expr {$start - 1}]]
+    foreach cell [lreverse $made] {
+        unset -nocomplain spevra::geometry($cell)
+        if {$cell in [cellname list allcells]} {
+            cellname delete $cell -noprompt
+        }
+    }
+    if {$edit ne "(UNNAMED)" && $edit in [cellname list allcells]} {
+        load $edit
+    }
+    return -options $options $result
+}
+
 proc spevra::new_cell {name} {
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         spevra::fail new_cell "cell '$name' exists already"
     }
     cellname create $name
     load $name
+    lappend spevra::created $name
     return $name
 }
 
@@ -86,8 +125,7 @@ proc spevra::pin {net layer x1 y1 x2 y2} {
     port make
 }
 
-# via stack between two metals, centred on x y, with a pad on each metal
-# in between
+# via stack at x y, padded on the metals between
 proc spevra::via {from to x y} {
     set half 0.1
     set pad 0.2

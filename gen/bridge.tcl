@@ -1,33 +1,48 @@
-# joining the ports of placed cells: a port is a vertical metal3 line of a
-# cell, or its guard ring, reached from the parent at a given offset
-
-# one end of a placed cell's port line, as a point
+# end of a placed port line
 proc spevra::line_end {cell x y net end} {
     set ports [spevra::geometry $cell ports]
     if {![dict exists $ports $net]} {
-        spevra::fail bridge "cell $cell has no port line for $net"
+        spevra::fail line_end "cell $cell has no port line for $net"
     }
     lassign [dict get $ports $net] line_x y1 y2
     set line_y [expr {$end eq "top" ? $y2 : $y1}]
     return [list [expr {$x + $line_x}] [expr {$y + $line_y}]]
 }
 
-# a via stack from metal1 to metal3 on a placed guard ring, at a given
-# distance along its bottom or top side from the left end
+# metal3 tap on a placed ring
 proc spevra::ring_tap {ring x y side along} {
+    if {$side ni {bottom top}} {
+        spevra::fail ring_tap "argument side: '$side' is neither bottom nor top"
+    }
+    foreach name {x y along} {
+        spevra::number ring_tap $name [set $name]
+    }
     lassign [spevra::geometry $ring outer] x1 y1 x2 y2
     set width [spevra::geometry $ring width]
     set tap_x [expr {$x + $x1 + $along}]
     if {$tap_x < $x + $x1 + 0.3 || $tap_x > $x + $x2 - 0.3} {
-        spevra::fail bridge "tap at $along um is off the $side side of ring $ring"
+        spevra::fail ring_tap "tap at $along um is off the $side side of ring $ring"
     }
     set tap_y [expr {$y + ($side eq "bottom" ? $y1 : $y2 - $width) + $width / 2.0}]
     spevra::via 1 3 $tap_x $tap_y
     return [list $tap_x $tap_y]
 }
 
+proc spevra::point {generator name value} {
+    if {[llength $value] != 2} {
+        spevra::fail $generator "argument $name: '$value' is not a point x y"
+    }
+    foreach coordinate $value {
+        spevra::number $generator $name $coordinate
+    }
+    return $value
+}
+
 # metal3 from each point to height y, metal4 between them at y
 proc spevra::bridge {a b y} {
+    spevra::point bridge a $a
+    spevra::point bridge b $b
+    spevra::number bridge y $y
     lassign $a ax ay
     lassign $b bx by
     set half [expr {$spevra::line_width / 2}]
@@ -43,14 +58,15 @@ proc spevra::bridge {a b y} {
     }
 }
 
-# a port label of the parent on metal3 at a point
+# metal3 port label at a point
 proc spevra::point_pin {net point} {
+    spevra::point point_pin point $point
     lassign $point x y
     set half [expr {$spevra::line_width / 2}]
     spevra::pin $net m3 [expr {$x - $half}] [expr {$y - 0.2}] [expr {$x + $half}] [expr {$y + 0.2}]
 }
 
-# the box a cell covers once placed
+# box of a placed cell
 proc spevra::placed_box {cell x y} {
     lassign [spevra::geometry $cell bbox] x1 y1 x2 y2
     return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]

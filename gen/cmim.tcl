@@ -1,6 +1,6 @@
 namespace eval spevra {
-    # mim rules, in um: MIM.a width, MIM.f and MIM.g area, MIM.c metal5
-    # surround; the vmim inset is the kit's own cap_cmim_draw's
+    # mim rules in um (MIM.a, MIM.f, MIM.g, MIM.c)
+    # the vmim inset follows the kit's cap_cmim_draw
     variable mim_width 1.14
     variable mim_area_least 1.3
     variable mim_area_most 5625.0
@@ -8,13 +8,12 @@ namespace eval spevra {
     variable mim_contact_inset 0.2
     variable mim_contact_least 1.14
 
-    # top metals: TM1.b space, a topvia2 with its TV2.c enclosure, TM2.a
+    # top metals (TM1.b, TV2.c, TM2.a)
     variable top_space 1.64
     variable top_plate_least 1.9
     variable strap_width 2.0
 
-    # a dummy's topvia1 with its TV1.c and TV1.d enclosures, on a plate
-    # widened to the left, and magic's spacing of vmim to topvia1
+    # dummy tie (TV1.c, TV1.d, magic's vmim to topvia1 space)
     variable tie_via 0.62
     variable tie_space 1.12
     variable tie_reach 0.42
@@ -32,15 +31,14 @@ proc spevra::ceil_grid {value} {
     return [format %.3f [expr {ceil($value / $spevra::grid - 1e-6) * $spevra::grid}]]
 }
 
-# smallest and largest square unit the kit's mim rules allow
+# least and largest square unit
 proc spevra::cmim_limits {} {
     set least [spevra::ceil_grid [expr {max($spevra::mim_width, sqrt($spevra::mim_area_least))}]]
     set most [format %.3f [expr {floor(sqrt($spevra::mim_area_most) / $spevra::grid + 1e-6) * $spevra::grid}]]
     return [list $least $most]
 }
 
-# core grid for a count of units: the fewest spare slots with no side more
-# than twice the other, then the squarest
+# fewest spare slots, then the squarest
 proc spevra::cmim_grid {count} {
     set best {}
     for {set rows 1} {$rows <= $count} {incr rows} {
@@ -56,12 +54,10 @@ proc spevra::cmim_grid {count} {
     return [lrange $best 2 3]
 }
 
-# common-centroid placement: slots pair up through the centre and are
-# taken from the centre outwards; the centre slot goes to the lightest
-# branch of odd count, the other odd branches put their odd unit in a
-# pair shared with another odd branch (or with a spare), and the pairs
-# left are dealt to the branches in turn; returns one label for each
-# slot, row by row from the bottom, -1 for a spare
+# common-centroid placement
+# Slots pair up through the centre and are taken from the centre outwards.
+# The centre slot goes to the lightest odd branch, and the other odd
+# branches share a pair with another odd branch or with a spare (-1).
 proc spevra::cmim_place {weights columns rows} {
     set slots {}
     for {set r 0} {$r < $rows} {incr r} {
@@ -130,8 +126,8 @@ proc spevra::cmim_via {layer x y size} {
     spevra::rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# a dummy's vmim region is cut back on the left, and its plate widened
-# there, to hold the topvia1 that ties its plates together
+# a dummy's vmim is cut back and its plate widened on the left, to hold
+# the topvia1 that ties its plates together
 proc spevra::cmim_dummy_left {size} {
     set inset [spevra::cmim_inset $size]
     set left_inset [expr {max($inset, min(1.04, $size - $spevra::mim_contact_least - $inset))}]
@@ -139,7 +135,7 @@ proc spevra::cmim_dummy_left {size} {
     return [list $left_inset $widen]
 }
 
-# one mim unit on its metal5 plate, plate corner at x y
+# mim unit at plate corner x y
 proc spevra::cmim_unit {x y size top_extend dummy} {
     set m $spevra::mim_surround
     set inset [spevra::cmim_inset $size]
@@ -171,15 +167,13 @@ proc spevra::cmim_unit {x y size top_extend dummy} {
     }
 }
 
-# inset of the vmim region inside the mim, smaller on units too small for
-# the kit's 0.2 um
+# vmim inset, under the kit's 0.2 um on the smallest units
 proc spevra::cmim_inset {size} {
     set room [expr {($size - $spevra::mim_contact_least) / 2.0}]
     return [format %.3f [expr {min($spevra::mim_contact_inset, floor($room / $spevra::grid + 1e-6) * $spevra::grid)}]]
 }
 
-# metal4 trunks from the highest tap of each net in each channel down to
-# one metal3 bus for each net below the array; returns the bus ports
+# trunks and buses below the array
 proc spevra::cmim_buses {nets highest trunks pitch_x channel} {
     set bus_end {}
     foreach net $nets {
@@ -203,8 +197,7 @@ proc spevra::cmim_buses {nets highest trunks pitch_x channel} {
     return $ports
 }
 
-# one topmetal2 strap through the unit centres of each row, and a bar at
-# either end; returns the heights of the first and last strap
+# topmetal2 straps and end bars
 proc spevra::cmim_straps {rows pitch_y offset width} {
     set half [expr {$spevra::strap_width / 2.0}]
     set heights {}
@@ -222,11 +215,8 @@ proc spevra::cmim_straps {rows pitch_y offset width} {
     return [list $first $last]
 }
 
-# cap_cmim array: units of weighted branches in a common-centroid grid, a
-# ring of dummy units around it, every top plate strapped on topmetal2
-# and every bottom plate tapped into a metal4 trunk in the channel on its
-# left, the trunks joined by one metal3 bus for each branch below
-proc spevra::cmim {params} {
+# common-centroid cap_cmim array
+spevra::generator cmim {params} {
     set defaults {
         kit ihp-sg13g2 name "" unit 10 weights {1 1 2 4} dummies 1 top t bottoms {} tie "" labels 1
     }
@@ -286,8 +276,9 @@ proc spevra::cmim {params} {
         }
     }
 
-    # trunks in the channel left of each column: a dummy's plates tie to
-    # its top plate, and reach a trunk only when tie is not the top net
+    # trunks left of each column
+    # A dummy's plates are tied together, and reach a trunk only when tie is
+    # not the top net.
     set trunks {}
     set widest 0
     for {set c 0} {$c < $columns} {incr c} {
@@ -305,8 +296,7 @@ proc spevra::cmim {params} {
         set widest [expr {max($widest, [llength $nets])}]
     }
 
-    # pitch: plates 0.6 um apart (M5.f), top plates and a dummy's topvia1
-    # pad a topmetal1 space apart, and room for the trunks
+    # pitch (M5.f, TM1.b, trunk room)
     set m $spevra::mim_surround
     set plate [expr {$size + 2 * $m}]
     set inset [spevra::cmim_inset $size]

@@ -1,8 +1,13 @@
-# spoilt-source transconductor core in N and P form: each half a pair row
-# between two rows of tail units, in its own guard ring, the P half in an
-# n-well on the rail; with diode 1 the inputs, outputs and tail gates are
-# one node, as in the replica
-proc spevra::core {params} {
+namespace eval spevra {
+    # least spacings (Gat.b, M1.b, Act.b, NW.f1)
+    variable core_gap 0.18
+    variable core_margin 0.21
+    variable core_well_gap 0.62
+}
+
+# spoilt-source core, N and P halves
+# With diode 1, the inputs, outputs and tail gates are one node (vcm).
+spevra::generator core {params} {
     set defaults {
         kit ihp-sg13g2 name "" units 2 tail_units 10 diode 0 rail rail
         gap 1.5 margin 1.0 ring_width 0.6 well_gap 3.0
@@ -13,14 +18,31 @@ proc spevra::core {params} {
         spevra::fail core "argument name: a cell name is needed"
     }
     set units [spevra::whole core units [dict get $o units]]
+    if {$units > 1 && $units % 2} {
+        spevra::fail core "argument units: $units is odd, and a common-centroid pair row takes 1 or an even count"
+    }
     set tail_units [spevra::whole core tail_units [dict get $o tail_units] 2]
     set diode [dict get $o diode]
     if {$diode ni {0 1}} {
         spevra::fail core "argument diode: '$diode' is neither 0 nor 1"
     }
     set rail [dict get $o rail]
-    foreach key {gap margin ring_width well_gap} {
-        set $key [spevra::on_grid core $key [dict get $o $key]]
+    if {[llength $rail] != 1 || $rail ne [lindex $rail 0]} {
+        spevra::fail core "argument rail: '$rail' is not a net name"
+    }
+    if {$rail in {vss ns ps vcm inp inn outp outn}} {
+        spevra::fail core "argument rail: '$rail' is a net of the core"
+    }
+    foreach {key least reason} [list \
+        gap $spevra::core_gap "between rows (Gat.b, M1.b)" \
+        margin $spevra::core_margin "from a ring to the diffusion inside it (Act.b)" \
+        ring_width $spevra::ring_width "that a contacted ring needs" \
+        well_gap $spevra::core_well_gap "from the p+ ring to the n-well (NW.f1)"] {
+        set value [dict get $o $key]
+        set $key [spevra::on_grid core $key $value]
+        if {[set $key] < $least - 1e-9} {
+            spevra::fail core "argument $key: $value um is under the $least um $reason"
+        }
     }
 
     set n_half [spevra::core_half $name n nmos vss ns 0 $o]
@@ -59,9 +81,9 @@ proc spevra::core_half {name prefix device tie node base o} {
     set margin [dict get $o margin]
     set ring_width [dict get $o ring_width]
 
-    # tail units split into a row below and a row above the pair, so that
-    # the tail centroid sits on the pair's; the upper row is the lower one
-    # turned end for end
+    # tail rows below and above the pair
+    # The upper row is the lower one turned end for end, so that the tail
+    # centroid sits on the pair's.
     set lower_count [expr {($tail_units + 1) / 2}]
     set upper_count [expr {$tail_units / 2}]
     set tail_width [spevra::row_span [expr {$lower_count + 2}]]

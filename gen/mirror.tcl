@@ -4,8 +4,7 @@ namespace eval spevra {
     variable row_gap 1.5
 }
 
-# order of stacks in the array: the branches are dealt out in turn, in the
-# order given, so that each spreads over the whole array
+# branches dealt out in turn
 proc spevra::interleave {branches} {
     set left {}
     foreach branch $branches {
@@ -27,11 +26,10 @@ proc spevra::interleave {branches} {
     return $order
 }
 
-# ratioed mirror array of unit stacks: a reference and output branches of
-# whole units, each unit a stack of depth units in series; a branch may
-# have a switch, one more series gate at the source or drain end of each
-# of its stacks, whose gates are gathered in a channel above each row
-proc spevra::mirror {params} {
+# ratioed mirror array of unit stacks
+# A switch is one more series gate at the source or drain end of each stack
+# of a branch, and its gates are gathered in a channel above each row.
+spevra::generator mirror {params} {
     set defaults {
         kit ihp-sg13g2 name "" device nmos weights {1 2 4 8} reference 1 depth 1 rows 1
         dummies 1 gate g source s drains {} reference_drain ref switches {}
@@ -58,6 +56,9 @@ proc spevra::mirror {params} {
 
     # branches
     set weights [dict get $o weights]
+    if {![llength $weights]} {
+        spevra::fail mirror "argument weights: no branch given"
+    }
     set drains [dict get $o drains]
     set switches [dict get $o switches]
     if {[dict get $o switch_end] ni {source drain}} {
@@ -101,8 +102,9 @@ proc spevra::mirror {params} {
         spevra::fail mirror "argument rows: $rows rows for $stack_count stacks leaves a row empty"
     }
 
-    # stacks dealt into rows; the reference may instead open the first row,
-    # its drain at the outer end
+    # stacks into rows
+    # With reference_first, the reference opens the first row instead, its
+    # drain at the outer end.
     set row_stacks [lrepeat $rows {}]
     set reference_index [expr {$reference > 0 ? [llength $weights] : -1}]
     set order [spevra::interleave $branches]
@@ -176,8 +178,7 @@ proc spevra::mirror {params} {
         spevra::place $cell 0 $y
         lappend placed [list $cell 0 $y]
 
-        # well or substrate tap under the row, strapped out to the ring,
-        # so that no diffusion is far from a tap
+        # tap under the row
         if {[dict get $o taps]} {
             set tap_top [expr {$y + $y1 - 0.4}]
             set tap_bottom [expr {$tap_top - 0.5}]

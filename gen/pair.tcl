@@ -1,5 +1,4 @@
-# source and drain regions for a sequence of pair units on one diffusion,
-# every unit with its source on one side and its drain on the other
+# regions of a pattern on one diffusion
 proc spevra::pair_regions {sequence source drain_a drain_b} {
     foreach start [list $source first_drain] {
         set regions {}
@@ -25,7 +24,7 @@ proc spevra::pair_regions {sequence source drain_a drain_b} {
     return {}
 }
 
-proc spevra::pair {params} {
+spevra::generator pair {params} {
     set defaults {
         kit ihp-sg13g2 name "" device nmos units 2 pattern "" dummies 1
         gate_a a drain_a da gate_b b drain_b db source s tie "" reach 0 labels 1

@@ -1,5 +1,9 @@
-# closed guard ring of tap diffusion, contacts and metal1 around a clear box
-proc spevra::ring {params} {
+namespace eval spevra {
+    variable ring_width 0.5
+}
+
+# guard ring around a clear box
+spevra::generator ring {params} {
     set defaults {
         kit ihp-sg13g2 name "" kind psub box {} width 0.6 net "" well_margin 1.0 labels 1
     }
@@ -19,9 +23,14 @@ proc spevra::ring {params} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         spevra::fail ring "argument box: '$box' is empty"
     }
+    set least [expr {$spevra::cut + 0.2}]
+    if {$x2 - $x1 < $least - 1e-9 || $y2 - $y1 < $least - 1e-9} {
+        spevra::fail ring "argument box: [spevra::um [expr {$x2 - $x1}]] um by [spevra::um [expr {$y2 - $y1}]] um\
+            is under the [spevra::um $least] um a side needs for its contacts"
+    }
     set w [spevra::on_grid ring width [dict get $o width]]
-    if {$w < 0.5} {
-        spevra::fail ring "argument width: $w um is under the 0.5 um a contacted ring needs"
+    if {$w < $spevra::ring_width - 1e-9} {
+        spevra::fail ring "argument width: $w um is under the $spevra::ring_width um a contacted ring needs"
     }
     set margin [spevra::on_grid ring well_margin [dict get $o well_margin]]
     if {$kind eq "nwell" && $margin < 0.62} {
@@ -76,9 +85,10 @@ proc spevra::ring {params} {
     return $name
 }
 
-# a port label on the lower left corner of each placed ring, and the box
-# the rings cover together: left and bottom of the first, right and top
-# of the last
+# ring port labels, and the box the rings cover
+# The box takes its left, bottom and right edges from the first ring and
+# its top from the last, so it holds rings stacked upwards that are no
+# wider than the first.
 proc spevra::ring_pins {rings nets} {
     foreach ring $rings net $nets {
         lassign [spevra::geometry $ring outer] x1 y1

@@ -3,8 +3,8 @@ namespace eval spevra {
     variable line_pitch 1.2
 }
 
-# every place a placed row offers a net: its track, and each gate strip
-# long enough to take a via; a net written net:track lands on tracks only
+# landing places of a net in a placed row
+# A net written net:track lands on tracks only, never on gate strips.
 proc spevra::features {placed net} {
     set strips 1
     if {[string match *:track $net]} {
@@ -26,9 +26,9 @@ proc spevra::features {placed net} {
     return $found
 }
 
-# one vertical metal3 line for each net, landing on every track and strip
-# of that net in the placed rows, as near the middle of the span they
-# share as the lines already placed allow; the narrowest spans go first
+# metal3 line of each net across placed rows
+# The narrowest spans are placed first, each line as near its middle as the
+# lines already placed allow.
 proc spevra::route {rows nets {taken {}}} {
     set width $spevra::line_width
     set spans {}
@@ -93,15 +93,14 @@ proc spevra::route {rows nets {taken {}}} {
     return [list $ports $placed_x]
 }
 
-# a port label on the top end of a routed line
+# port label on a line's top end
 proc spevra::line_pin {net port} {
     lassign $port x y1 y2
     set half [expr {$spevra::line_width / 2}]
     spevra::pin $net m3 [expr {$x - $half}] [expr {$y2 - 0.2}] [expr {$x + $half}] [expr {$y2 + 0.2}]
 }
 
-# a line of a net at a given x, landing on every track and strip of the
-# net in the rows and reaching the extra heights given
+# line of a net at a given x
 proc spevra::route_at {rows net x {extra {}}} {
     set ys $extra
     foreach placed $rows {

@@ -12,11 +12,10 @@ namespace eval spevra {
     variable island_gap 1.0
 }
 
-# one row of hv devices on shared diffusion: gate nets, the region nets
-# between them and the side each gate is contacted on; a region "" is
-# shared diffusion with no contact (a stack), and "a/b" breaks the
-# diffusion there, the left island ending on a and the right starting on b
-proc spevra::row {params} {
+# row of hv devices on shared diffusion
+# A region "" is diffusion with no contact (a stack), and "a/b" breaks the
+# diffusion, the left island ending on a and the right starting on b.
+spevra::generator row {params} {
     set defaults {
         kit ihp-sg13g2 name "" device nmos gates {} regions {} sides {}
         tracks {} tie "" reach 0 reach_right "" labels 1 w 2.0 l 10.0
@@ -71,7 +70,7 @@ proc spevra::row {params} {
         }
     }
 
-    # islands of diffusion and the nets each region holds
+    # islands and region nets
     set left_nets {}
     set right_nets {}
     foreach net $regions {
@@ -159,7 +158,7 @@ proc spevra::row {params} {
             [expr {$x + $l - $spevra::pc_inset}] [expr {$pc_lo + $spevra::cut}]
     }
 
-    # gate strips, one for each run of equal nets on a side
+    # gate strips
     set strips {}
     foreach side {top bottom} {
         set run {}
@@ -228,7 +227,7 @@ proc spevra::row {params} {
         }
         if {![llength $xs]} continue
 
-        # every track runs the whole row, so that a line can land anywhere
+        # full-length tracks, so that a line can land anywhere
         set x1 [expr {$sd / 2.0 - 0.3}]
         set x2 [expr {$width - $sd / 2.0 + 0.3}]
         set half [expr {$spevra::track / 2.0}]
@@ -236,7 +235,7 @@ proc spevra::row {params} {
         dict set track_record $net [list $y $x1 $x2]
     }
 
-    # port labels, one for each net
+    # port labels
     if {[dict get $o labels]} {
         set labelled {}
         dict for {net record} $track_record {
@@ -261,10 +260,13 @@ proc spevra::row {params} {
     return $name
 }
 
-# one hv unit, W = 2 um and L = 10 um, with its gate contacted on top
-proc spevra::unit {params} {
+# single hv unit
+spevra::generator unit {params} {
     set defaults {kit ihp-sg13g2 name "" device nmos gate g source s drain d labels 1}
     set o [spevra::options unit $defaults $params]
+    if {[dict get $o source] eq [dict get $o drain]} {
+        spevra::fail unit "arguments source, drain: nets must differ"
+    }
     return [spevra::row [dict create kit [dict get $o kit] name [dict get $o name] \
         device [dict get $o device] gates [list [dict get $o gate]] \
         regions [list [dict get $o source] [dict get $o drain]] sides top \

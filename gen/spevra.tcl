@@ -13,6 +13,7 @@ namespace eval spevra {
     }
     variable geometry
     array set geometry {}
+    variable created {}
 }
 
 foreach part {base row pair ring route stack mirror core bridge cmim} {

@@ -1,7 +1,7 @@
-# joins stacks along one row: each stack is {source drain gates sides}
-# with its gates listed from the source end; a stack turns round where
-# that lets it share a region with the one before, and the diffusion
-# breaks where neither end fits
+# stacks along one row
+# Each stack is {source drain gates sides}, gates from the source end. A
+# stack turns round where that lets it share a region with the one before,
+# and the diffusion breaks where neither end fits.
 proc spevra::join_stacks {stacks tie dummies} {
     set gates {}
     set regions {}
@@ -52,7 +52,7 @@ proc spevra::join_stacks {stacks tie dummies} {
     return [list $gates $regions $sides]
 }
 
-# length of a row from its gate count, with the extra of each diffusion break
+# row length from gate count and breaks
 proc spevra::row_span {gate_count {regions {}} {l 10.0}} {
     set breaks 0
     foreach region $regions {
@@ -61,8 +61,8 @@ proc spevra::row_span {gate_count {regions {}} {l 10.0}} {
     return [expr {$gate_count * $l + ($gate_count + 1 + $breaks) * $spevra::sd + $breaks * $spevra::island_gap}]
 }
 
-# long-channel stack: parallel strings of series units, folded into rows
-proc spevra::stack {params} {
+# parallel strings of series units
+spevra::generator stack {params} {
     set defaults {
         kit ihp-sg13g2 name "" device nmos series 2 parallel 1 fold 1 dummies 1
         gate g source s drain d tie "" reach 0 labels 1

@@ -168,7 +168,7 @@ def test_worst_pair_is_reported_in_either_order(order):
         "MN2": '{ name = "MN2", type = "nmos", gate = "inn" }',
         "MN3": '{ name = "MN3", type = "nmos", gate = "bias" }',
     }
-    text = 'cell = "small"\n[[group]]\nname = "all"\ndevices = [' + ", ".join(devices[n] for n in order) + "]\n"
+    text = 'cell = "small"\n[[group]]\nname = "all"\ndevices = [' + ", ".join(devices[n] for n in order) + "]\n" + RING
     status, lines = check(build("worst", spec), expected(f"worst_{order[0]}", text))
     assert status == 1
     line = item(lines, "group all")
@@ -334,6 +334,20 @@ def test_garbled_expected_file(case):
     status, lines = check(build("hand", small()), path)
     assert status == 1
     assert len(lines) == 1 and lines[0].startswith(f"FAIL geometry: {path}: {message}"), lines
+
+
+NO_RING = {
+    "cell_only": 'cell = "small"\n',
+    "groups_only": 'cell = "small"\n' + PAIR.format(pair_reference=""),
+}
+
+
+@pytest.mark.parametrize("case", NO_RING)
+def test_expected_file_without_ring(case):
+    path = expected(f"no_ring_{case}", NO_RING[case])
+    status, lines = check(build("hand", small()), path)
+    assert status == 1
+    assert lines == [f"FAIL geometry: {path}: declares no ring"]
 
 
 def test_unknown_cell():
