@@ -13,20 +13,39 @@ make test    # the project's own tests
 
 `make` ends with the verdict of `signoff run signoff/spoilt_gm.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every open item of the design, and `SIGNOFF FAIL` stops the build.
 
+Nearly all the time of a clean `make` goes into the benches of signoff run. In the last CI run, `.ci/run` (a clean `make`, then `make test`) took 8 min 53 s on 8 cores. On one core (`taskset -c 7 make` with build/ empty), the steps before signoff took 7 s, DRC, extraction and LVS ended 45 s later, and the benches had not finished after 33 min, when the run was stopped inside the first bench (dc), so a clean build on one core takes well over half an hour.
+
+| Target | Builds or runs |
+|---|---|
+| all (the default) | analysis, then signoff |
+| layouts | the GDS of every cell in build/gds/ and its LEF in build/lef/ (GDS_DIR, LEF_DIR and RECIPE_DIR can name other folders) |
+| netlists | the cell netlists in build/netlist/, from xschem/ |
+| benches | the bench decks in build/bench/, from bench/ |
+| signoff | layouts, netlists and benches, then `signoff run` on each configuration |
+| analysis | the hand analysis page, compared with doc/spoilt_source.md |
+| analysis-fixture | new device runs for the hand analysis, written into tests/fixtures/ (not part of CI) |
+| rtl | the tune register as a Verilator library for d_cosim, in build/rtl/ |
+| check-geometry, check-geometry-CELL | the geometry check of every cell, or of one |
+| test | layouts and netlists, then tests/run.sh |
+| clean | removes build/ |
+
+One bench runs on the extracted block at one corner with `signoff sim signoff/spoilt_gm.toml BENCH --corner tt`, for example with BENCH set to dc, after `make layouts netlists benches`. The bench names are those of the table below.
+
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | Magic 8.3 | layouts, drawn by the generators in gen/ with the kit's start-up file |
 | xschem | cell schematics and testbenches, netlisted into build/ |
+| netgen | LVS, run by signoff on the netlist that Magic extracts |
 | ngspice 45 | simulation with the kit's models, and the XSPICE code register |
 | Icarus Verilog, Verilator | the tune register in rtl/ and its d_cosim form |
 | KLayout (Python module in $PYTHON_EXE) | the geometry check |
 | signoff | the project's sign-off: DRC, LVS, extraction, the specification table, the planted faults and the lock of the specification |
-| Python 3 with numpy, scipy, sympy, matplotlib, pytest | the hand analysis and the tests |
+| Python 3 with numpy, scipy, sympy, matplotlib, pytest (requirements.txt) | the hand analysis, the command benches and the tests |
 | GNU make, bash, patch | build and tests |
 
-PDK_ROOT must name the folder that holds ihp-sg13g2, and PYTHON_EXE a Python with the klayout module. `.ci/run` checks for every tool, installs the Debian and Python packages the build uses, runs `make` and `make test`, and prints signoff/pending. No package had to be replaced by another.
+PDK_ROOT must name the folder that holds ihp-sg13g2, and PYTHON_EXE a Python with the klayout module. `.ci/run` checks for every tool, installs the Debian packages the build uses (python3-venv among them, where `python3 -m venv` can't run), installs requirements.txt into the virtual environment build/venv, puts build/venv/bin first on PATH so that every `python3` of make and the tests is the one of that environment, runs `make` and `make test`, and prints signoff/pending. The klayout steps run in $PYTHON_EXE. `make clean` removes build/venv as well, and the next `.ci/run` makes it again. No package had to be replaced by another.
 
 ## Specification
 
@@ -80,7 +99,7 @@ veriloga/ holds the behavioural model that later work brings.
 
 ## Generators
 
-The generators are Tcl procedures in the namespace spevra, loaded after the kit's start-up file. Each takes a dictionary of arguments, draws a new cell and returns its name. A bad argument stops the generator with an error that names it.
+The generators are Tcl procedures in the namespace spevra, loaded after the kit's start-up file. Each takes a dictionary of arguments, draws a new cell and returns its name. A bad argument stops the generator with an error that names the generator and the argument, and a generator that fails deletes every cell it had drawn, so that it can be called again under the same names.
 
 | Procedure | Draws |
 |---|---|
@@ -92,6 +111,8 @@ The generators are Tcl procedures in the namespace spevra, loaded after the kit'
 | spevra::cmim | a cap_cmim array with common-centroid placement and dummies |
 | spevra::ring | a closed p+ substrate ring, or an n+ ring in its n-well, with contacts and a metal1 strap |
 | spevra::core | the N and P spoilt-source core, or its diode-connected replica |
-| spevra::route, spevra::bridge | metal3 lines across placed rows, and metal3 and metal4 joins between placed cells |
+| spevra::route, spevra::bridge | metal3 lines across placed rows, and metal3 and metal4 joins between placed cells, drawn into the cell being edited |
 
-A recipe in cells/ is run by `SPEVRA_RECIPE=cells/NAME.tcl SPEVRA_GDS=build/gds/NAME.gds magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/run.tcl`, which make does. Magic exits with status 0 after an error in a sourced script, so the wrapper catches every error, deletes the GDS and exits 1.
+spevra::route and spevra::bridge take positional arguments in place of a dictionary: `spevra::route ROWS NETS ?TAKEN?` (placed rows as {cell x y}, the nets, and the x of lines already drawn) and `spevra::bridge A B Y` (two points {x y} and the height of the metal4 join).
+
+A recipe in cells/ is run by `SPEVRA_RECIPE=cells/NAME.tcl SPEVRA_GDS=build/gds/NAME.gds magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/run.tcl`, which make does. Magic exits with status 0 after an error in a sourced script, so the wrapper catches every error, deletes the GDS and exits 1. It also fails when Magic has not loaded the ihp-sg13g2 technology (naming PDK_ROOT), when the recipe calls exit, and when the recipe returns a cell other than NAME. The LEF it writes opens with a comment line that names the recipe.
