@@ -56,10 +56,11 @@ each fix.
        therefore runs at code 0 and gives about 5.9 nS instead of 51.8 nS at
        tt, 27 C.
      - Blocks gm_mid and every DC-type row.
-     - Every bench that solves an operating point (.op, .dc, .ac, .noise)
-       takes the code from an XSPICE d_dff register whose bits have their ic
-       from .param code. d_cosim is used in transient benches only, apart
-       from the startup bench (see the second review below).
+     - Every bench that sets a code takes it from an XSPICE d_dff register
+       whose bits have their ic from .param code, transient benches
+       included. No bench uses d_cosim. Its include (bench/code_cosim.spice)
+       is run only by the code-pin test, which checks its pin levels in a
+       transient as it checks those of the register at DC.
      - Code logic
      - tests/test_code_pins.sh (pin levels for codes 0, 1, 5, 8, 10 and 15
        through the register), and the gm_mid row on the whole block.
@@ -134,11 +135,14 @@ each fix.
        on "Timestep too small" at the reference gate. A run that stops voids
        a binding row.
      - Minor.
-     - The [spice] options set method=gear and reltol=1e-4.
+     - The startup bench sets method=gear and reltol=1e-4 in its own
+       .options line.
      - Benches
      - The startup row at codes 0, 8 and 15.
-     - Built. The transient benches set method=gear and reltol=1e-4 in
-       their own options, and all 45 startup runs finish.
+     - Built. The startup and cm2f benches set method=gear and
+       reltol=1e-4, and all 45 startup runs finish. The other transient
+       benches (dc, line, temp and tune) set method=gear with
+       reltol=1e-6.
    * - 9
      - Minimum-size hv inverters for the code leak 0.2 nA to 0.3 nA each at
        ff, 125 C, 3.6 V, about 0.9 nA for the four, and the current budget
@@ -159,8 +163,10 @@ each fix.
      - The library's mirror example uses a stack depth of 3.
      - The generator library
      - The mirror_ratio row of the library sign-off.
-     - Not built yet. Comes with the stack and mirror generators, the
-       library mirror example and its mirror bench.
+     - Not built yet. The stack and mirror generators exist (spevra::stack,
+       spevra::mirror, whose depth argument sets the stack depth). The
+       library mirror example, its mirror bench and the library sign-off do
+       not, so the mirror_ratio row has not been run and stays pending.
 
 Second review
 -------------
@@ -199,13 +205,12 @@ Notes on the design
 The plan places the switches of tune_dac near vdd, in series at the source
 end of each unit. Drawn that way, a branch that is switched off leaves its
 inner node floating below vdd, and the junction of that node leaks into the
-branch and on into cas, which lifts the tune current at code 0. In the
-dac_tune bench on the extracted array, while tune_dac was being drawn, the
-tune ratio at ff, 125 C was 14.3 with the switches at the source end and
-15.8 with them at the cas end, where a switched-off branch holds its inner
-node near vdd; those intermediate layouts are not kept. The switches are
-therefore at the cas end. The cascode remains the
-only p+ diffusion on rrep, which is the point of finding 1.
+branch and on into cas, which lifts the tune current at code 0. At the cas
+end, a switched-off branch holds its inner node near vdd, so the switches
+are placed there. No layout with the switches at the source end is kept,
+so no figure for that form is given, and the dac_ratio and tune_ratio rows
+measure only the cas-end form. The cascode remains the only p+ diffusion on
+rrep, which is the point of finding 1.
 
 The plan's budget carries about Itune/2 in the amplifier. One unit with its
 gate on vcm carries about 0.7 Itune, because the replica's tail works in the
