@@ -13,7 +13,7 @@ GDS_DIR ?= build/gds
 LEF_DIR ?= build/lef
 LOG_DIR := build/log
 GENERATORS := $(wildcard gen/*.tcl)
-CONFIGS := signoff/spoilt_gm.toml
+CONFIGS := signoff/spoilt_gm.toml signoff/library.toml
 
 LAYOUTS := $(CELLS:%=$(GDS_DIR)/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -38,8 +38,9 @@ include mk/xschem.mk
 include mk/code.mk
 include mk/analysis.mk
 include mk/geometry.mk
+include mk/library.mk
 
-signoff: layouts netlists benches
+signoff: layouts netlists benches library-layouts library-netlists $(LIBRARY_BENCHES)
 	@mkdir -p $(LOG_DIR)
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); status=0; \

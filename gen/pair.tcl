@@ -25,23 +25,33 @@ proc spevra::pair_regions {sequence source drain_a drain_b} {
     return {}
 }
 
+# a pair of rows or more is a 2-D cross: every second row has A and B
+# exchanged, and each row holds units / rows of each device
 proc spevra::pair {params} {
     set defaults {
-        kit ihp-sg13g2 name "" device nmos units 2 pattern "" dummies 1
+        kit ihp-sg13g2 name "" device nmos units 2 pattern "" dummies 1 rows 1
         gate_a a drain_a da gate_b b drain_b db source s tie "" reach 0 labels 1
     }
     set o [spevra::options pair $defaults $params]
     spevra::device pair [dict get $o device]
     set units [spevra::whole pair units [dict get $o units]]
     set dummies [spevra::whole pair dummies [dict get $o dummies] 0]
+    set rows [spevra::whole pair rows [dict get $o rows]]
+    if {$rows > 1 && $rows % 2} {
+        spevra::fail pair "argument rows: $rows is odd, so the cross would be off centre"
+    }
+    if {$units % $rows} {
+        spevra::fail pair "argument rows: $units units of each device don't split into $rows rows"
+    }
+    set row_units [expr {$units / $rows}]
     set pattern [dict get $o pattern]
     if {$pattern eq ""} {
-        if {$units == 1} {
+        if {$row_units == 1} {
             set pattern AB
-        } elseif {$units % 2 == 0} {
-            set pattern [string repeat ABBA [expr {$units / 2}]]
+        } elseif {$row_units % 2 == 0} {
+            set pattern [string repeat ABBA [expr {$row_units / 2}]]
         } else {
-            spevra::fail pair "argument units: $units is odd, so give a pattern"
+            spevra::fail pair "argument units: [expr {$rows > 1 ? "$row_units a row" : $units}] is odd, so give a pattern"
         }
     }
     if {![regexp {^[AB]+$} $pattern]} {
@@ -49,8 +59,8 @@ proc spevra::pair {params} {
     }
     foreach device {A B} {
         set count [regexp -all $device $pattern]
-        if {$count != $units} {
-            spevra::fail pair "argument pattern: '$pattern' has $count units of $device, not $units"
+        if {$count != $row_units} {
+            spevra::fail pair "argument pattern: '$pattern' has $count units of $device, not $row_units"
         }
     }
 
@@ -68,7 +78,50 @@ proc spevra::pair {params} {
     if {![llength $unit_regions]} {
         spevra::fail pair "argument pattern: '$pattern' can't share one diffusion with a common source"
     }
+    if {$rows == 1} {
+        return [spevra::row [spevra::pair_row $o $pattern $unit_regions [dict get $o name] [dict get $o labels]]]
+    }
 
+    # cross: rows stacked, every net but the tie on one metal3 line; the
+    # dummies' tie is left to reach, as in a single row
+    set name [dict get $o name]
+    if {$name eq ""} {
+        spevra::fail pair "argument name: a cell name is needed"
+    }
+    set swapped [string map {A B B A} $pattern]
+    set cells {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set row_pattern [expr {$r % 2 ? $swapped : $pattern}]
+        set regions [spevra::pair_regions $row_pattern $source $drain_a $drain_b]
+        lappend cells [spevra::row [spevra::pair_row $o $row_pattern $regions ${name}_row$r 0]]
+    }
+    spevra::new_cell $name
+    set placed {}
+    set y 0.0
+    foreach cell $cells {
+        lassign [spevra::geometry $cell bbox] x1 y1 x2 y2
+        set y [expr {$y - $y1}]
+        spevra::place $cell 0 $y
+        lappend placed [list $cell 0 $y]
+        set y [expr {$y + $y2 + $spevra::row_gap}]
+    }
+    lassign [spevra::route $placed [list [dict get $o gate_a] [dict get $o gate_b] \
+        $drain_a:track $drain_b:track $source:track]] ports
+    if {[dict get $o labels]} {
+        dict for {net port} $ports {
+            spevra::line_pin $net $port
+        }
+    }
+    set spevra::geometry($name) [dict create rows $placed ports $ports \
+        width [spevra::geometry [lindex $cells 0] width] \
+        bbox [list 0 [lindex [spevra::geometry [lindex $cells 0] bbox] 1] \
+            [spevra::geometry [lindex $cells 0] width] [expr {$y - $spevra::row_gap}]]]
+    return $name
+}
+
+# row parameters of one pair pattern with its dummies
+proc spevra::pair_row {o pattern unit_regions name labels} {
+    set tie [dict get $o tie]
     set gates {}
     set sides {}
     foreach device [split $pattern ""] {
@@ -83,7 +136,7 @@ proc spevra::pair {params} {
     set left [lindex $unit_regions 0]
     set right [lindex $unit_regions end]
     set regions $unit_regions
-    for {set k 0} {$k < $dummies} {incr k} {
+    for {set k 0} {$k < [dict get $o dummies]} {incr k} {
         set gates [linsert $gates 0 $tie]
         lappend gates $tie
         set sides [linsert $sides 0 bottom]
@@ -91,9 +144,8 @@ proc spevra::pair {params} {
         set regions [linsert $regions 0 $left]
         lappend regions $right
     }
-
-    return [spevra::row [dict create kit [dict get $o kit] name [dict get $o name] \
+    return [dict create kit [dict get $o kit] name $name \
         device [dict get $o device] gates $gates regions $regions sides $sides \
-        tracks [list $drain_b $source $drain_a] tie $tie reach [dict get $o reach] \
-        labels [dict get $o labels]]]
+        tracks [list [dict get $o drain_b] [dict get $o source] [dict get $o drain_a]] tie $tie reach [dict get $o reach] \
+        labels $labels]
 }

@@ -1,7 +1,8 @@
-# closed guard ring of tap diffusion, contacts and metal1 around a clear box
+# closed guard ring of tap diffusion, contacts and metal1 around a clear
+# box, given or grown by margin around a set of placed cells
 proc spevra::ring {params} {
     set defaults {
-        kit ihp-sg13g2 name "" kind psub box {} width 0.6 net "" well_margin 1.0 labels 1
+        kit ihp-sg13g2 name "" kind psub box {} cells {} margin 1.0 width 0.6 net "" well_margin 1.0 labels 1
     }
     set o [spevra::options ring $defaults $params]
     set kind [dict get $o kind]
@@ -9,6 +10,13 @@ proc spevra::ring {params} {
         spevra::fail ring "argument kind: unknown ring '$kind' (psub or nwell)"
     }
     set box [dict get $o box]
+    set cells [dict get $o cells]
+    if {[llength $cells] && [llength $box]} {
+        spevra::fail ring "arguments box, cells: give one of them, not both"
+    }
+    if {[llength $cells]} {
+        set box [spevra::cells_box ring $cells [spevra::on_grid ring margin [dict get $o margin]]]
+    }
     if {[llength $box] != 4} {
         spevra::fail ring "argument box: '$box' is not four numbers x1 y1 x2 y2"
     }
@@ -74,6 +82,40 @@ proc spevra::ring {params} {
     set spevra::geometry($name) [dict create kind $kind net $net \
         inner [list $x1 $y1 $x2 $y2] outer [list $ox1 $oy1 $ox2 $oy2] width $w]
     return $name
+}
+
+# box around placed cells {cell x y}, from their recorded bounding boxes,
+# grown by margin on every side
+proc spevra::cells_box {generator cells margin} {
+    if {$margin < 0} {
+        spevra::fail $generator "argument margin: $margin um is negative"
+    }
+    set box {}
+    foreach placed $cells {
+        if {[llength $placed] != 3} {
+            spevra::fail $generator "argument cells: '$placed' is not {cell x y}"
+        }
+        lassign $placed cell x y
+        foreach key {x y} {
+            spevra::on_grid $generator cells [set $key]
+        }
+        if {[catch {spevra::geometry $cell bbox} bbox]} {
+            spevra::fail $generator "argument cells: '$cell' is no cell drawn by a generator"
+        }
+        lassign $bbox x1 y1 x2 y2
+        set placed_box [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+        if {![llength $box]} {
+            set box $placed_box
+        } else {
+            set box [list [expr {min([lindex $box 0], [lindex $placed_box 0])}] \
+                [expr {min([lindex $box 1], [lindex $placed_box 1])}] \
+                [expr {max([lindex $box 2], [lindex $placed_box 2])}] \
+                [expr {max([lindex $box 3], [lindex $placed_box 3])}]]
+        }
+    }
+    lassign $box x1 y1 x2 y2
+    return [list [spevra::snap [expr {$x1 - $margin}]] [spevra::snap [expr {$y1 - $margin}]] \
+        [spevra::snap [expr {$x2 + $margin}]] [spevra::snap [expr {$y2 + $margin}]]]
 }
 
 # a port label on the lower left corner of each placed ring, and the box
