@@ -5,7 +5,7 @@ LIBRARY_CELLS := pair2_row pair4_row pair4_cross mirror_11248 mirror_123p stack2
 
 LIBRARY_LAYOUTS := $(LIBRARY_CELLS:%=$(GDS_DIR)/%.gds)
 LIBRARY_NETLISTS := $(LIBRARY_CELLS:%=build/netlist/%.spice)
-LIBRARY_BENCHES := build/bench/mirror.spice
+LIBRARY_BENCHES := bench/mirror.spice
 
 .PHONY: library-layouts library-netlists check-library-geometry $(LIBRARY_CELLS:%=check-geometry-%)
 
