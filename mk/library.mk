@@ -39,5 +39,6 @@ check-library-geometry: $(LIBRARY_LAYOUTS)
 $(LIBRARY_CELLS:%=check-geometry-%): check-geometry-%: $(GDS_DIR)/%.gds
 	$(PYTHON_EXE) check/geometry.py --gds $< --expected check/expected/$*.toml
 
-# the geometry tests read every cell that has an expected file
-test: library-layouts
+# the geometry tests read every cell that has an expected file, and the
+# mirror bench test the schematic of the mirror example
+test: library-layouts library-netlists
