@@ -7,7 +7,7 @@ LIBRARY_LAYOUTS := $(LIBRARY_CELLS:%=$(GDS_DIR)/%.gds)
 LIBRARY_NETLISTS := $(LIBRARY_CELLS:%=build/netlist/%.spice)
 LIBRARY_BENCHES := bench/mirror.spice
 
-.PHONY: library-layouts library-netlists check-library-geometry $(LIBRARY_CELLS:%=check-geometry-%)
+.PHONY: library-layouts library-netlists library-timing check-library-geometry $(LIBRARY_CELLS:%=check-geometry-%)
 
 library-layouts: $(LIBRARY_LAYOUTS)
 library-netlists: $(LIBRARY_NETLISTS)
@@ -25,6 +25,11 @@ build/netlist/%.spice: $(LIBRARY_SCHEMATIC_DIR)/%.sch $(XSCHEM_SOURCES)
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ && ! grep -q 'IS MISSING' $@ \
 		|| { echo "$@: no .subckt $*, or a symbol is missing" >&2; rm -f $@; exit 1; }
+
+# generation and DRC time against unit count, a report for doc/library.md
+# and no gate
+library-timing:
+	python3 analysis/library_timing.py
 
 # every example cell is checked, as in check-geometry
 check-library-geometry: $(LIBRARY_LAYOUTS)
