@@ -15,7 +15,7 @@ library-netlists: $(LIBRARY_NETLISTS)
 $(GDS_DIR)/%.gds: $(LIBRARY_RECIPE_DIR)/%.tcl $(LIBRARY_RECIPE_DIR)/frame.tcl $(GENERATORS)
 	@rm -f $@
 	@mkdir -p $(@D) $(LOG_DIR)
-	SPEVRA_RECIPE=$< SPEVRA_GDS=$@ SPEVRA_LEF=$(LEF_DIR)/$*.lef $(MAGIC) gen/run.tcl > $(LOG_DIR)/$*.magic.log 2>&1 \
+	SPEVRA_RECIPE=$< SPEVRA_GDS=$@ SPEVRA_LEF=$(LEF_DIR)/library/$*.lef $(MAGIC) gen/run.tcl > $(LOG_DIR)/$*.magic.log 2>&1 \
 		|| { grep -h '^spevra' $(LOG_DIR)/$*.magic.log >&2; rm -f $@; exit 1; }
 	@test -s $@
 
