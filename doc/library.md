@@ -4,7 +4,7 @@ The generators are signed off on their own through example cells, drawn at two o
 
 ## Example cells
 
-Every cell that holds MOS devices sits inside a guard ring drawn with the ring generator around the generator's cell, and the dummies' gates and the mirror taps reach onto that ring. Ports are labelled in the top cell, on metal3 lines for the devices and on the ring's lower left corner for the ring net.
+Every cell that holds MOS devices sits inside a guard ring drawn with the ring generator around the generator's cell, and the dummies' gates and the mirror taps reach onto that ring. The ports of such a cell are labelled in the top cell, on metal3 lines for the devices and on the ring's lower left corner for the ring net. The cmim cells are the generator's own cells, with their bottom plates on metal3 buses and the top plate on topmetal2.
 
 | Cell | Generator | Drawn |
 |---|---|---|
@@ -30,6 +30,8 @@ Two generators gained an argument for these cells, each with a default that keep
 |---|---|---|---|
 | pair | rows | 1 | an even number of rows of units / rows units of each device, every second row with A and B exchanged, joined by metal3 lines; the dummies' tie is left to reach, as in one row |
 | ring | cells, margin | {}, 1.0 | a ring around placed cells {cell x y}, their recorded boxes grown by margin, in place of box |
+
+A cross of two units per device (AB over BA) is not among the cells, because the gate strips of one device in its two rows share no span for the single metal3 line that spevra::route draws for a net.
 
 ## Benches
 
