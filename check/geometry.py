@@ -24,7 +24,7 @@ LABEL_DATATYPES = (1, 25)
 
 DEVICE_TYPES = {"nmos": "psub", "pmos": "nwell"}
 KEYS = {
-    "top": {"cell", "device", "group", "ring"},
+    "top": {"cell", "device", "group", "ring", "no_ring"},
     "device": {"name", "type", "gate", "units"},
     "group": {"name", "devices", "centroid"},
     "ring": {"name", "kind", "around"},
@@ -115,7 +115,13 @@ def read_expected(path):
         if name in rings:
             fail(f"ring {name} is listed twice")
         rings[name] = {"name": name, "kind": kind, "around": around}
-    if not rings:
+    # a cell with no MOS device states why it has no ring; the layout check
+    # then still fails any MOS diffusion, which no ring can hold
+    if "no_ring" in data:
+        text(data, "no_ring", "the file")
+        if rings or devices:
+            fail("no_ring goes only with a cell that lists no device and no ring")
+    elif not rings:
         fail("declares no ring")
     return cell, devices, groups, rings
 
@@ -383,6 +389,12 @@ def run(gds, expected):
     for kind in DEVICE_TYPES:
         trouble, detail = check_enclosure(layout, kind)
         results.append((f"{kind} gates", trouble, detail))
+
+    # rings are empty only where the file states no_ring
+    if not rings:
+        count = sum(layout.gates[kind].count() for kind in DEVICE_TYPES)
+        trouble = [f"no_ring is stated, but the layout holds {count} MOS gates"] if count else []
+        results.append(("no ring", trouble, "no MOS gate drawn"))
     return results
 
 

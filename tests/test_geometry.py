@@ -350,6 +350,31 @@ def test_expected_file_without_ring(case):
     assert lines == [f"FAIL geometry: {path}: declares no ring"]
 
 
+NO_RING_STATED = {
+    "empty_reason": ('cell = "small"\nno_ring = ""\n', "the file needs no_ring as a string"),
+    "with_devices": ('cell = "small"\nno_ring = "no MOS device"\n' + PAIR.format(pair_reference=""),
+                     "no_ring goes only with a cell that lists no device and no ring"),
+}
+
+
+@pytest.mark.parametrize("case", NO_RING_STATED)
+def test_stated_no_ring_refused(case):
+    text, message = NO_RING_STATED[case]
+    path = expected(f"no_ring_stated_{case}", text)
+    status, lines = check(build("hand", small()), path)
+    assert status == 1
+    assert lines == [f"FAIL geometry: {path}: {message}"]
+
+
+def test_stated_no_ring_still_fails_mos_outside_rings():
+    # the small layout holds MOS gates and no ring, so a file that says the
+    # cell needs no ring must not pass it
+    path = expected("no_ring_stated_mos", 'cell = "small"\nno_ring = "no MOS device"\n')
+    status, lines = check(build("hand", small()), path)
+    assert status == 1
+    assert "FAIL no ring: no_ring is stated, but the layout holds 8 MOS gates" in lines, lines
+
+
 def test_unknown_cell():
     text = (CASES / "geometry_small.toml").read_text().replace('cell = "small"', 'cell = "large"')
     gds = build("hand", small())

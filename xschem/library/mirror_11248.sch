@@ -201,8 +201,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} -20 400 0 0 {name=p67 lab=vss}
-C {lab_pin.sym} 20 370 0 1 {name=p68 lab=g}
-C {lab_pin.sym} 20 430 0 1 {name=p69 lab=g}
+C {lab_pin.sym} 20 370 0 1 {name=p68 lab=vss}
+C {lab_pin.sym} 20 430 0 1 {name=p69 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=p70 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=MDout0
 l=10u
@@ -213,8 +213,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 180 400 0 0 {name=p71 lab=vss}
-C {lab_pin.sym} 220 370 0 1 {name=p72 lab=out0}
-C {lab_pin.sym} 220 430 0 1 {name=p73 lab=out0}
+C {lab_pin.sym} 220 370 0 1 {name=p72 lab=vss}
+C {lab_pin.sym} 220 430 0 1 {name=p73 lab=vss}
 C {lab_pin.sym} 220 400 0 1 {name=p74 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=MDout1[1:0]
 l=10u
@@ -225,8 +225,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 380 400 0 0 {name=p75 lab=vss}
-C {lab_pin.sym} 420 370 0 1 {name=p76 lab=out1}
-C {lab_pin.sym} 420 430 0 1 {name=p77 lab=out1}
+C {lab_pin.sym} 420 370 0 1 {name=p76 lab=vss}
+C {lab_pin.sym} 420 430 0 1 {name=p77 lab=vss}
 C {lab_pin.sym} 420 400 0 1 {name=p78 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MDout2[1:0]
 l=10u
@@ -237,8 +237,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 580 400 0 0 {name=p79 lab=vss}
-C {lab_pin.sym} 620 370 0 1 {name=p80 lab=out2}
-C {lab_pin.sym} 620 430 0 1 {name=p81 lab=out2}
+C {lab_pin.sym} 620 370 0 1 {name=p80 lab=vss}
+C {lab_pin.sym} 620 430 0 1 {name=p81 lab=vss}
 C {lab_pin.sym} 620 400 0 1 {name=p82 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=MDout3[3:0]
 l=10u
@@ -249,6 +249,6 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 780 400 0 0 {name=p83 lab=vss}
-C {lab_pin.sym} 820 370 0 1 {name=p84 lab=out3}
-C {lab_pin.sym} 820 430 0 1 {name=p85 lab=out3}
+C {lab_pin.sym} 820 370 0 1 {name=p84 lab=vss}
+C {lab_pin.sym} 820 430 0 1 {name=p85 lab=vss}
 C {lab_pin.sym} 820 400 0 1 {name=p86 lab=vss}

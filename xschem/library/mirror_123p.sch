@@ -91,8 +91,8 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} -20 400 0 0 {name=p29 lab=vdd}
-C {lab_pin.sym} 20 370 0 1 {name=p30 lab=g}
-C {lab_pin.sym} 20 430 0 1 {name=p31 lab=g}
+C {lab_pin.sym} 20 370 0 1 {name=p30 lab=vdd}
+C {lab_pin.sym} 20 430 0 1 {name=p31 lab=vdd}
 C {lab_pin.sym} 20 400 0 1 {name=p32 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 400 0 0 {name=MDout1
 l=10u
@@ -103,6 +103,6 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 180 400 0 0 {name=p33 lab=vdd}
-C {lab_pin.sym} 220 370 0 1 {name=p34 lab=out1}
-C {lab_pin.sym} 220 430 0 1 {name=p35 lab=out1}
+C {lab_pin.sym} 220 370 0 1 {name=p34 lab=vdd}
+C {lab_pin.sym} 220 430 0 1 {name=p35 lab=vdd}
 C {lab_pin.sym} 220 400 0 1 {name=p36 lab=vdd}

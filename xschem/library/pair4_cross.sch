@@ -44,8 +44,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 380 -100 0 0 {name=p15 lab=vss}
-C {lab_pin.sym} 420 -130 0 1 {name=p16 lab=da}
-C {lab_pin.sym} 420 -70 0 1 {name=p17 lab=da}
+C {lab_pin.sym} 420 -130 0 1 {name=p16 lab=vss}
+C {lab_pin.sym} 420 -70 0 1 {name=p17 lab=vss}
 C {lab_pin.sym} 420 -100 0 1 {name=p18 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=MDB[1:0]
 l=10u
@@ -56,6 +56,6 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 580 -100 0 0 {name=p19 lab=vss}
-C {lab_pin.sym} 620 -130 0 1 {name=p20 lab=db}
-C {lab_pin.sym} 620 -70 0 1 {name=p21 lab=db}
+C {lab_pin.sym} 620 -130 0 1 {name=p20 lab=vss}
+C {lab_pin.sym} 620 -70 0 1 {name=p21 lab=vss}
 C {lab_pin.sym} 620 -100 0 1 {name=p22 lab=vss}

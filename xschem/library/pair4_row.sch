@@ -44,6 +44,6 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 380 -100 0 0 {name=p15 lab=vss}
-C {lab_pin.sym} 420 -130 0 1 {name=p16 lab=da}
-C {lab_pin.sym} 420 -70 0 1 {name=p17 lab=da}
+C {lab_pin.sym} 420 -130 0 1 {name=p16 lab=vss}
+C {lab_pin.sym} 420 -70 0 1 {name=p17 lab=vss}
 C {lab_pin.sym} 420 -100 0 1 {name=p18 lab=vss}

@@ -42,8 +42,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 180 -100 0 0 {name=p13 lab=vss}
-C {lab_pin.sym} 220 -130 0 1 {name=p14 lab=s}
-C {lab_pin.sym} 220 -70 0 1 {name=p15 lab=s}
+C {lab_pin.sym} 220 -130 0 1 {name=p14 lab=vss}
+C {lab_pin.sym} 220 -70 0 1 {name=p15 lab=vss}
 C {lab_pin.sym} 220 -100 0 1 {name=p16 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=MDD
 l=10u
@@ -54,6 +54,6 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 380 -100 0 0 {name=p17 lab=vss}
-C {lab_pin.sym} 420 -130 0 1 {name=p18 lab=d}
-C {lab_pin.sym} 420 -70 0 1 {name=p19 lab=d}
+C {lab_pin.sym} 420 -130 0 1 {name=p18 lab=vss}
+C {lab_pin.sym} 420 -70 0 1 {name=p19 lab=vss}
 C {lab_pin.sym} 420 -100 0 1 {name=p20 lab=vss}

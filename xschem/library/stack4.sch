@@ -66,8 +66,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 180 -100 0 0 {name=p21 lab=vss}
-C {lab_pin.sym} 220 -130 0 1 {name=p22 lab=s}
-C {lab_pin.sym} 220 -70 0 1 {name=p23 lab=s}
+C {lab_pin.sym} 220 -130 0 1 {name=p22 lab=vss}
+C {lab_pin.sym} 220 -70 0 1 {name=p23 lab=vss}
 C {lab_pin.sym} 220 -100 0 1 {name=p24 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=MDD[1:0]
 l=10u
@@ -78,6 +78,6 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 380 -100 0 0 {name=p25 lab=vss}
-C {lab_pin.sym} 420 -130 0 1 {name=p26 lab=d}
-C {lab_pin.sym} 420 -70 0 1 {name=p27 lab=d}
+C {lab_pin.sym} 420 -130 0 1 {name=p26 lab=vss}
+C {lab_pin.sym} 420 -70 0 1 {name=p27 lab=vss}
 C {lab_pin.sym} 420 -100 0 1 {name=p28 lab=vss}
