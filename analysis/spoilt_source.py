@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SLOPES_FIXTURE = ROOT / "tests/fixtures/device_slopes.csv"
 LEAKAGE_FIXTURE = ROOT / "tests/fixtures/drain_leakage.csv"
 RAIL_FIXTURE = ROOT / "tests/fixtures/replica_rail.csv"
+UNIT_FIXTURE = ROOT / "tests/fixtures/unit_inversion.csv"
+CORE_FIXTURE = ROOT / "tests/fixtures/core_flatness.csv"
 SCHEMATIC = ROOT / "xschem/gm_core.sch"
 DOC_NAME = "spoilt_source.md"
 PLOT_NAME = "spoilt_source_gm.png"
@@ -38,6 +40,12 @@ LINE_LIMIT = 3.0
 LINE_TABLE_VDD = (2.7, 3.0, 3.3, 3.6)
 
 COMMAND = "python3 analysis/spoilt_source.py"
+
+CODES = (0, MID_CODE, 15)
+SECANT = 0.009
+PAIR_UNITS = 2
+SPECIFIC_SPAN = (0.1e-9, 30e-9)
+DRAWN_RATIO = 5
 
 
 class FixtureError(Exception):
@@ -221,6 +229,165 @@ def pick_ratio(records):
     return chosen, worst
 
 
+# inversion level
+
+def secant_gm(vd, current, width=SECANT):
+    vd = np.asarray(vd, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if vd.ndim != 1 or vd.shape != current.shape or len(vd) < 3:
+        raise ValueError("vd and the output current must be equal-length sweeps")
+    steps = np.diff(vd)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-3 * steps.mean():
+        raise ValueError("the vd sweep must rise in equal steps")
+    half = int(round(width / 2 / steps.mean()))
+    if half < 1 or 2 * half >= len(vd):
+        raise ValueError(f"a {width * 1e3:g} mV window does not fit the vd sweep")
+    return vd[half:-half], (current[2 * half:] - current[:-2 * half]) / (vd[2 * half:] - vd[:-2 * half])
+
+
+def curve_figures(vd, current):
+    points, gm = secant_gm(vd, current)
+    zero = int(np.argmin(np.abs(points)))
+    if abs(points[zero]) > 1e-9:
+        raise ValueError("the vd sweep must hold vd = 0")
+    points = np.where(np.arange(len(points)) == zero, 0.0, points)
+    inside = np.abs(points) <= WINDOW + 1e-9
+    if points[inside].min() > -WINDOW + 1e-4 or points[inside].max() < WINDOW - 1e-4:
+        raise ValueError(f"the vd sweep does not cover +-{WINDOW * 1e3:g} mV with the secant window")
+    ratio = gm[inside] / gm[zero]
+    top = int(np.argmax(ratio))
+    return {"flatness": flatness(points, gm), "peak": float(ratio[top]),
+            "peak_vd": float(points[inside][top]), "gm0": float(gm[zero])}
+
+
+def effective_ratio(peak):
+    if not peak > 1:
+        return None
+    return 4 * peak + 4 * math.sqrt(peak * peak - peak)
+
+
+def core_current(code, temperature):
+    return 2 * unit_tune_current(temperature) * (0.5 + code)
+
+
+def interpolation(v):
+    return np.log1p(np.exp(np.asarray(v) / 2)) ** 2
+
+
+def inverse_interpolation(f):
+    return 2 * np.log(np.expm1(np.sqrt(f)))
+
+
+def moderate_factor(current, specific):
+    q = np.sqrt(np.asarray(current) / specific)
+    return -np.expm1(-q) / q
+
+
+def specific_current(currents, source_ut, ut):
+    from scipy.optimize import minimize_scalar
+    currents = np.asarray(currents)
+    chosen = (currents >= SPECIFIC_SPAN[0]) & (currents <= SPECIFIC_SPAN[1])
+    if chosen.sum() < 3:
+        raise FixtureError(f"fewer than three rows between {SPECIFIC_SPAN[0]:g} A and {SPECIFIC_SPAN[1]:g} A")
+    measured = ut / np.asarray(source_ut)[chosen]
+
+    def misfit(log_specific):
+        return float(np.sum((moderate_factor(currents[chosen], math.exp(log_specific)) - measured) ** 2))
+
+    best = minimize_scalar(misfit, bounds=(math.log(1e-9), math.log(1e-5)), method="bounded",
+                           options={"xatol": 1e-6})
+    return math.exp(best.x)
+
+
+@dataclass(frozen=True)
+class Unit:
+    gate: np.ndarray
+    current: np.ndarray
+    saturation_slope: np.ndarray
+    drain_excess: np.ndarray
+    specific: float
+    ut: float
+
+    def pinch(self, gate):
+        if not self.gate[0] <= gate <= self.gate[-1]:
+            raise ValueError(f"gate voltage {gate:.3f} V is outside the unit curve")
+        log_current = float(self._spline()(gate))
+        return float(inverse_interpolation(math.exp(log_current) / self.specific))
+
+    def _spline(self):
+        from scipy.interpolate import CubicSpline
+        if not hasattr(self, "_cache"):
+            object.__setattr__(self, "_cache", CubicSpline(self.gate, np.log(self.current)))
+        return self._cache
+
+    def slope(self, gate):
+        return float(np.interp(gate, self.gate, self.saturation_slope))
+
+    def current_at(self, gate, source, drain):
+        v = self.pinch(gate)
+        return self.specific * float(interpolation(v - source / self.ut) - interpolation(v - drain / self.ut))
+
+
+def half_output(unit, current, vd, ratio=DRAWN_RATIO, dibl=False):
+    from scipy.optimize import brentq
+    tail_units = 2 * ratio
+
+    def tail(gate, source):
+        gain = math.exp(unit.slope(gate) * source) if dibl else 1.0
+        return tail_units * unit.current_at(gate, 0.0, source) * gain
+
+    def pair(gate, source, vcm):
+        gain = math.exp(unit.slope(gate) * (vcm - source)) if dibl else 1.0
+        return PAIR_UNITS * unit.current_at(gate, source, vcm) * gain
+
+    def common_source(vcm, swing):
+        def balance(source):
+            return pair(vcm + swing / 2, source, vcm) + pair(vcm - swing / 2, source, vcm) - tail(vcm, source)
+        return brentq(balance, 1e-9, 0.3, xtol=1e-15, rtol=1e-14)
+
+    low, high = unit.gate[0] + 0.08, unit.gate[-1] - 0.08
+    vcm = brentq(lambda gate: math.log(tail(gate, common_source(gate, 0.0)) / current), low, high, xtol=1e-12)
+    sources = np.array([common_source(vcm, swing) for swing in vd])
+    outputs = np.array([(pair(vcm + swing / 2, source, vcm) - pair(vcm - swing / 2, source, vcm)) / 2
+                        for swing, source in zip(vd, sources)])
+    return outputs, vcm, sources
+
+
+MODEL_VD = np.round(np.arange(-300, 301) * 0.5e-3, 12)
+
+
+def model_figures(units, temperature, current, dibl=False):
+    total = np.zeros_like(MODEL_VD)
+    halves = {}
+    for device in DEVICES:
+        outputs, vcm, sources = half_output(units[(device, temperature)], current, MODEL_VD, dibl=dibl)
+        total += outputs
+        halves[device] = (vcm, sources)
+    figures = curve_figures(MODEL_VD, total)
+    figures["halves"] = halves
+    return figures
+
+
+def law_figures(slopes, temperature, current):
+    nmos = slopes[("sg13_hv_nmos", "tt", temperature)]
+    pmos = slopes[("sg13_hv_pmos", "tt", temperature)]
+    return curve_figures(MODEL_VD, sum(current * (2 + DRAWN_RATIO) / 2 * np.sinh(MODEL_VD / (2 * s.n_ut))
+                                       / (DRAWN_RATIO + 2 * np.cosh(MODEL_VD / (2 * s.n_ut)))
+                                       for s in (nmos, pmos)))
+
+
+# equal figures go to the lower code, so the answer never depends on the order of the records
+def least_flat_code(records):
+    worst = {}
+    for temperature, code, value in records:
+        key = (value, -code)
+        if temperature not in worst or key > worst[temperature][0]:
+            worst[temperature] = (key, code, value)
+    if not worst:
+        raise ValueError("no flatness figures to pick a code from")
+    return {temperature: (code, value) for temperature, (_, code, value) in worst.items()}
+
+
 # line case
 
 def unit_tune_current(temperature):
@@ -344,6 +511,68 @@ def read_leakage(path=LEAKAGE_FIXTURE):
 
 def read_rail(path=RAIL_FIXTURE):
     return read_curve(path, "core_na,rail_v", 1e-9, 1.0)
+
+
+def unit_row(parts):
+    device, temperature, gate, current, source_ut, excess, saturation = fields(parts, 7)
+    if device not in DEVICES:
+        raise ValueError(f"unknown device {device}")
+    if int(temperature) not in TEMPERATURES:
+        raise ValueError(f"unknown temperature {temperature}")
+    values = [finite(text) for text in (gate, current, source_ut, excess, saturation)]
+    if values[1] <= 0 or values[2] <= 0:
+        raise ValueError("current and source UT must be positive")
+    return (device, int(temperature)), values
+
+
+def read_units(path=UNIT_FIXTURE):
+    grouped = {}
+    for key, values in read_fixture(path, "device,temp_c,vgs_v,id_na,source_ut_mv,drain_excess_per_v,"
+                                    "saturation_slope_per_v", unit_row):
+        grouped.setdefault(key, []).append(values)
+    units = {}
+    for device in DEVICES:
+        for temperature in TEMPERATURES:
+            rows = grouped.get((device, temperature))
+            if not rows or len(rows) < 10:
+                raise FixtureError(f"{shown(path)}: fewer than ten rows for {device} {temperature} C")
+            gate, current, source_ut, excess, saturation = (np.array(column) for column in zip(*rows))
+            if np.any(np.diff(gate) <= 0) or np.any(np.diff(current) <= 0):
+                raise FixtureError(f"{shown(path)}: {device} {temperature} C gate or current does not rise")
+            ut = THERMAL_VOLTAGE_PER_KELVIN * (temperature + 273.15)
+            specific = specific_current(current * 1e-9, source_ut * 1e-3, ut)
+            units[(device, temperature)] = Unit(gate, current * 1e-9, saturation, excess, specific, ut)
+    return units
+
+
+def core_row(parts):
+    temperature, code, current, value, peak, peak_vd, gm0, tail, tail_edge = fields(parts, 9)
+    if int(temperature) not in TEMPERATURES:
+        raise ValueError(f"unknown temperature {temperature}")
+    if int(code) not in CODES:
+        raise ValueError(f"unknown code {code}")
+    numbers = [finite(text) for text in (current, value, peak, peak_vd, gm0, tail, tail_edge)]
+    if numbers[0] <= 0 or numbers[1] < 0 or numbers[2] <= 0 or numbers[4] <= 0:
+        raise ValueError("current, flatness, peak and Gm0 must be positive")
+    return (int(temperature), int(code)), dict(zip(("current", "flatness", "peak", "peak_vd", "gm0", "tail", "tail_edge"), numbers))
+
+
+def read_core(path=CORE_FIXTURE):
+    core = {}
+    for key, figures in read_fixture(path, "temp_c,code,core_na,flatness_pct,peak_ratio,peak_vd_mv,gm0_ns,"
+                                     "tail_vds_mv,tail_vds_edge_mv", core_row):
+        if key in core:
+            raise FixtureError(f"{shown(path)}: {key[0]} C code {key[1]} appears twice")
+        figures["current"] *= 1e-9
+        figures["peak_vd"] *= 1e-3
+        figures["gm0"] *= 1e-9
+        figures["tail"] *= 1e-3
+        figures["tail_edge"] *= 1e-3
+        core[key] = figures
+    missing = [f"{t} C code {c}" for t in TEMPERATURES for c in CODES if (t, c) not in core]
+    if missing:
+        raise FixtureError(f"{shown(path)}: no row for {', '.join(missing)}")
+    return core
 
 
 # report
@@ -524,8 +753,8 @@ so the worst corner is only slightly worse than the others.
 ({PLOT_NAME})
 
 The law holds n and UT constant over the swing of the gates, so it is a guide to the shape and to the \
-choice of r, not a figure to sign off. A likely cause of the difference below is that the kit's n UT is \
-not constant over the swing but rises with the gate voltage, which lowers the peak that the law predicts. \
+choice of r, not a figure to sign off. The difference below comes from the inversion level of the units, \
+as the section on the inversion level shows. \
 tests/test_analysis_vs_sim.py compares the law at tt and the drawn r with an ngspice sweep of the extracted \
 gm_core at -40 C and at 27 C. Gm(0) agrees within 5 % at both. Flatness agrees within 1 point at -40 C, and \
 at 27 C it does not (the law gives about 4.1 %, the extracted core about 2.3 %), so that case is a listed \
@@ -575,15 +804,194 @@ voltage across the junction, so a lower rail raises it slightly for both counts 
     return "\n".join(text)
 
 
-def analyse(slopes_path, leakage_path, rail_path):
+# inversion level report
+
+RAIL_DROOP = 25e-6
+RAIL_DROOP_CODE = 0
+LEAKAGE_RISE = (0.45, 0.74)
+LEAKAGE_TEMPERATURE = 125
+FACTOR = 2.0
+
+
+def inversion_comparison(units, core, slopes):
+    rows = {}
+    for temperature in TEMPERATURES:
+        for code in CODES:
+            measured = core[(temperature, code)]
+            current = measured["current"]
+            rows[(temperature, code)] = {
+                "core": measured,
+                "model": model_figures(units, temperature, current),
+                "dibl": model_figures(units, temperature, current, dibl=True),
+                "law": law_figures(slopes, temperature, current),
+            }
+    return rows
+
+
+def within_factor(model, measured, factor=FACTOR):
+    if model <= 0 or measured <= 0:
+        raise ValueError("both figures must be positive to compare them as a ratio")
+    return 1 / factor < model / measured < factor
+
+
+def ratio_text(peak):
+    value = effective_ratio(peak)
+    return f"{value:.2f}" if value is not None else "below 4"
+
+
+def inversion_report(units, comparison):
+    text = []
+    nmos, pmos = units[("sg13_hv_nmos", 27)], units[("sg13_hv_pmos", 27)]
+    text.append(f"""
+## Inversion level
+
+The weak-inversion law leaves out four things that move with the current level: the inversion level of \
+the pair and tail units, the drain-induced barrier lowering of the tail and the pair, the droop of the rail \
+when the driven core draws more current, and the leakage into rrep. Each is given a figure below, and the \
+first two are built into a second analysis that is set beside ngspice runs of the extracted gm_core.
+
+The second analysis replaces the exponential of the law by the interpolation of the EKV model, \
+I = IS [F(vp - VS/UT) - F(vp - VD/UT)] with F(v) = ln^2(1 + exp(v/2)), UT = kT/q and every voltage \
+referred to the bulk. IS is the specific current of one unit. The pinch-off voltage vp of a gate voltage \
+is read from the kit's saturated current of one unit through F, so the gate curve of the kit (with its \
+n UT changing with the gate voltage) is kept exactly, and IS sets only how the source and drain terms soften \
+as the unit leaves weak inversion. IS is fitted to the source slope of one unit, since \
+UT/(d VS/d ln I) = (1 - exp(-q))/q with q = sqrt(I/IS), over unit currents from \
+{SPECIFIC_SPAN[0] * 1e9:g} nA to {SPECIFIC_SPAN[1] * 1e9:g} nA. The node equation of each half (two pair \
+units a side, saturated with the drains at vcm, and {2 * DRAWN_RATIO} tail units in triode) is solved \
+numerically, vcm is set so that the tail carries the core current at balance, and Gm is taken with the \
+same {SECANT * 1e3:g} mV secant as the ngspice runs.
+
+The unit curves come from `python3 analysis/extract_inversion.py`, which runs \
+analysis/unit_inversion.spice at tt and each temperature (tests/fixtures/unit_inversion.csv). The same \
+script runs analysis/core_flatness.spice on the extracted gm_core from `signoff extract signoff/spoilt_gm.toml \
+gm_core`, with the rail and vcm set by a diode-connected copy fed the core current, and a dc sweep of vd \
+in 0.5 mV steps (tests/fixtures/core_flatness.csv). The core current is 2 Iu (0.5 + code) with Iu \
+scaled with absolute temperature.
+""")
+    rows = []
+    for temperature in TEMPERATURES:
+        row = [f"{temperature}"]
+        for device in DEVICES:
+            unit = units[(device, temperature)]
+            row += [f"{unit.specific * 1e9:.1f}"]
+        rows.append(row)
+    text.append(table(["T (C)", "NMOS IS (nA)", "PMOS IS (nA)"], rows))
+
+    text.append(f"""
+At tt, 27 C a pair unit at code 0 carries {core_current(0, 27) / 4 * 1e12:.0f} pA, an inversion \
+coefficient I/IS of {core_current(0, 27) / 4 / nmos.specific:.4f} (NMOS) and \
+{core_current(0, 27) / 4 / pmos.specific:.4f} (PMOS). At code 15 it carries \
+{core_current(15, 27) / 4 * 1e9:.2f} nA, {core_current(15, 27) / 4 / nmos.specific:.3f} and \
+{core_current(15, 27) / 4 / pmos.specific:.3f}.
+
+## Flatness against the current level
+
+Flatness in percent and the effective r, which is the r whose peak r^2/(8 (r - 2)) equals the peak of Gm \
+within the window. "below 4" means that Gm has no peak above Gm0 inside the window, so the flatness is the \
+droop at the window edge. The law is the weak-inversion law at r = {DRAWN_RATIO} with the n UT of \
+tests/fixtures/device_slopes.csv.
+""")
+    rows = []
+    for (temperature, code), figures in comparison.items():
+        core, model = figures["core"], figures["model"]
+        rows.append([f"{temperature}", f"{code}", f"{core['current'] * 1e9:.3f}",
+                     f"{figures['law']['flatness']:.2f}", f"{model['flatness']:.2f}", f"{core['flatness']:.2f}",
+                     ratio_text(model["peak"]), ratio_text(core["peak"]),
+                     f"{model['gm0'] * 1e9:.2f}", f"{core['gm0'] * 1e9:.2f}"])
+    text.append(table(["T (C)", "Code", "Core (nA)", "Law (%)", "EKV (%)", "Extracted (%)",
+                       "EKV r", "Extracted r", "EKV Gm0 (nS)", "Extracted Gm0 (nS)"], rows))
+
+    point = comparison[(27, 0)]
+    least = least_flat_code([(t, c, f["core"]["flatness"]) for (t, c), f in comparison.items()])
+    modelled = least_flat_code([(t, c, f["model"]["flatness"]) for (t, c), f in comparison.items()])
+    misses = [f"{c} at {t} C" for (t, c), f in comparison.items()
+              if not within_factor(f["model"]["flatness"], f["core"]["flatness"])]
+    text.append(f"""
+At tt, 27 C and code 0 the second analysis gives {point['model']['flatness']:.2f} % and an effective \
+r of {ratio_text(point['model']['peak'])}, the extracted core {point['core']['flatness']:.2f} % and \
+{ratio_text(point['core']['peak'])}. The extracted core is least flat at code \
+{", ".join(f"{least[t][0]} at {t} C" for t in TEMPERATURES)}, and the second analysis at code \
+{", ".join(f"{modelled[t][0]} at {t} C" for t in TEMPERATURES)}. Gm0 agrees within \
+{100 * max(abs(f['model']['gm0'] / f['core']['gm0'] - 1) for f in comparison.values()):.1f} % at every point.
+
+At code 0 the second analysis follows the extracted core at every temperature. At codes {MID_CODE} and 15 \
+it lowers the effective r further than the extracted core does, so the inversion level is overstated \
+there, and flatness is not within a factor of {FACTOR:g} at code {", code ".join(misses) or "none"}. \
+tests/test_inversion.py holds the code 0 point at 27 C to 25 % and lists the others as misses where \
+they fall outside a factor of {FACTOR:g}.
+""")
+
+    balance = comparison[(27, 0)]
+    vs = balance["model"]["halves"]["sg13_hv_nmos"][1]
+    swing = vs[np.argmin(np.abs(MODEL_VD - WINDOW))] - vs[np.argmin(np.abs(MODEL_VD))]
+    vcm = balance["model"]["halves"]["sg13_hv_nmos"][0]
+    slope = nmos.slope(vcm)
+    dibl_shift = max(abs(f["dibl"]["flatness"] - f["model"]["flatness"]) for f in comparison.values())
+    low = comparison[(LEAKAGE_TEMPERATURE, 0)]
+    raised = [model_figures(units, LEAKAGE_TEMPERATURE, low["core"]["current"] * (1 + rise))
+              for rise in LEAKAGE_RISE]
+    text.append(f"""
+## Other causes
+
+Drain-induced barrier lowering is d ln I/d VDS of one unit at 0.4 V, {slope:.4f} /V for the NMOS at the \
+tail's gate voltage at code 0, tt, 27 C. Over the sweep to vd = {WINDOW * 1e3:g} mV the common source, \
+which is the tail's drain, rises by {swing * 1e3:.1f} mV in the second analysis \
+({(balance['core']['tail_edge'] - balance['core']['tail']) * 1e3:.1f} mV on the extracted core), so the \
+tail current gains {100 * slope * swing:.3f} % and the pair loses as much. Built into the second analysis, \
+it moves flatness by {dibl_shift:.2f} points at most over the nine points.
+
+The rail of the whole extracted block moved by {RAIL_DROOP * 1e6:g} uV over the vd ramp at code \
+{RAIL_DROOP_CODE}, tt, 27 C, in a dc run of spoilt_gm that the scripts of this page do not repeat. \
+Against the PMOS n UT of {pmos_nut(units) * 1e3:.1f} mV that changes the P half's current by \
+{100 * RAIL_DROOP / pmos_nut(units):.3f} %, far below the flatness figures above.
+
+Leakage into rrep raises Itune at code 0 and {LEAKAGE_TEMPERATURE} C by {100 * LEAKAGE_RISE[0]:g} % to \
+{100 * LEAKAGE_RISE[1]:g} % (tune_dac alone). Gm0 follows the current, from \
+{low['model']['gm0'] * 1e9:.2f} nS to {raised[0]['gm0'] * 1e9:.2f} nS and {raised[1]['gm0'] * 1e9:.2f} nS \
+in the second analysis, while flatness moves from {low['model']['flatness']:.2f} % to \
+{raised[0]['flatness']:.2f} % and {raised[1]['flatness']:.2f} %. The leakage sets the level of Gm and \
+barely its shape.
+
+## Cause of the low-code flatness loss
+
+The cause is the inversion level of the pair and tail units. At code 0 they are deep in weak inversion \
+(inversion coefficient of 0.001 to 0.003), the tail sets an effective r of about 5.1, and Gm rises to the peak of \
+the law at that r, about 5 % at every temperature. At codes {MID_CODE} and 15 the units move toward moderate \
+inversion, the source and drain terms soften, and the effective r falls toward 4, the maximally flat ratio, \
+so Gm is flatter there. Low code is not made worse by a fault at low current. It is the point where the \
+flattening that the inversion level brings at higher codes is absent. The inversion level moves flatness \
+by several points between code 0 and code 15, while drain-induced barrier lowering moves it by \
+{dibl_shift:.2f} points at most, the rail droop changes the P half's current by \
+{100 * RAIL_DROOP / pmos_nut(units):.2f} %, and the leakage changes the level of Gm rather than its shape.
+
+At -40 C, n UT is smallest, so the {WINDOW * 1e3:g} mV window reaches the largest x = vd/(2 n UT), past \
+the point where Gm returns to Gm0. With the effective r below 5 at the higher codes, Gm falls below Gm0 at \
+the window edge, and the flatness at code 15 is this droop \
+({comparison[(-40, 15)]['core']['flatness']:.2f} % on the extracted core) rather than a peak.
+""")
+    return "\n".join(text)
+
+
+def pmos_nut(units, temperature=27):
+    unit = units[("sg13_hv_pmos", temperature)]
+    log_current = np.log(unit.current)
+    slope = np.gradient(log_current, unit.gate)
+    return float(1 / np.interp(math.log(UNIT_TUNE_CURRENT / 4), log_current, slope))
+
+
+def analyse(slopes_path, leakage_path, rail_path, unit_path=UNIT_FIXTURE, core_path=CORE_FIXTURE):
     slopes = read_slopes(slopes_path)
+    units = read_units(unit_path)
+    core = read_core(core_path)
     leakage = read_leakage(leakage_path)
     rail = read_rail(rail_path)
     check_derivation(derive())
     records = corner_flatness(slopes)
     chosen, worst = pick_ratio(records)
     cases = line_case(leakage, rail)
-    return slopes, leakage, records, chosen, worst, cases
+    comparison = inversion_comparison(units, core, slopes)
+    return slopes, leakage, records, chosen, worst, cases, units, comparison
 
 
 def main(argv=None):
@@ -591,18 +999,22 @@ def main(argv=None):
     parser.add_argument("--slopes", type=Path, default=SLOPES_FIXTURE)
     parser.add_argument("--leakage", type=Path, default=LEAKAGE_FIXTURE)
     parser.add_argument("--rail", type=Path, default=RAIL_FIXTURE)
+    parser.add_argument("--units", type=Path, default=UNIT_FIXTURE)
+    parser.add_argument("--core", type=Path, default=CORE_FIXTURE)
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the page and the plot")
     args = parser.parse_args(argv)
 
     try:
-        slopes, leakage, records, chosen, worst, cases = analyse(args.slopes, args.leakage, args.rail)
+        slopes, leakage, records, chosen, worst, cases, units, comparison = analyse(
+            args.slopes, args.leakage, args.rail, args.units, args.core)
         drawn = drawn_ratio()
-    except (FixtureError, DerivationError) as error:
+    except (FixtureError, DerivationError, ValueError) as error:
         print(f"spoilt_source: error: {error}", file=sys.stderr)
         return 1
 
     args.out.mkdir(parents=True, exist_ok=True)
-    (args.out / DOC_NAME).write_text(report(slopes, leakage, records, chosen, worst, cases, drawn))
+    (args.out / DOC_NAME).write_text(report(slopes, leakage, records, chosen, worst, cases, drawn)
+                                     + inversion_report(units, comparison))
     plot(args.out / PLOT_NAME, slopes, chosen)
 
     value, corner, temperature = worst[chosen]

@@ -16,3 +16,4 @@ analysis:
 analysis-fixture: build/netlist/gm_core.spice
 	python3 analysis/extract_slopes.py
 	python3 analysis/extract_line_case.py
+	python3 analysis/extract_inversion.py
