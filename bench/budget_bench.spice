@@ -16,9 +16,10 @@ voutp outp out_hold 0
 voutn outn out_hold 0
 
 * the default gmin of 1 pS across every junction is comparable with the
-* nanoamp bias currents and moves the operating point. no rshunt, because
-* its resistors draw current from vdd that no ammeter sees
-.options abstol=1e-15 reltol=1e-6 gmin=1e-15
+* nanoamp bias currents and moves the operating point. rshunt is needed for
+* the operating point to converge at sf, 27 C; its resistor on vdd draws at
+* most 3.6 fA that no ammeter sees, far below the 0.1 % sum check
+.options abstol=1e-15 reltol=1e-6 gmin=1e-15 rshunt=1e15
 
 .control
 set num_threads=1

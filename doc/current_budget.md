@@ -6,7 +6,7 @@ spoilt_gm draws its supply current from vdd through five kinds of device. The PM
 
 ## Bench
 
-bench/budget.py is a command bench on the extracted netlist of spoilt_gm (parasitics "c"). It copies $SIGNOFF_NETLIST, puts a 0 V source in series with every terminal on vdd of every device, and solves one operating point at mid code 8. The block sits in the surroundings of the loop bench, with vdd at the corner's value, iref from the PTAT model in bench/ptat.spice, the code from bench/code_register.spice and the inputs and outputs at vcm. The bulk and gate terminals are measured as well as the source and drain, because at ff, 125 C the n-well junctions carry about 0.3 nA. Parasitic capacitors carry no current at DC and are left as they are. The bench has no rshunt, since those resistors would draw current from vdd that no source sees.
+bench/budget.py is a command bench on the extracted netlist of spoilt_gm (parasitics "c"). It copies $SIGNOFF_NETLIST, puts a 0 V source in series with every terminal on vdd of every device, and solves one operating point at mid code 8. The block sits in the surroundings of the loop bench, with vdd at the corner's value, iref from the PTAT model in bench/ptat.spice, the code from bench/code_register.spice and the inputs and outputs at vcm. The bulk and gate terminals are measured as well as the source and drain, because at ff, 125 C the n-well junctions carry about 0.3 nA. Parasitic capacitors carry no current at DC and are left as they are. The bench sets rshunt to 1e15 ohm, without which the operating point did not converge at sf, 27 C. Its resistor from vdd draws at most 3.6 fA, which no ammeter sees and which is far below the 0.1 % to which the branches must add up.
 
 Each device on vdd is given the branch of the nets its channel reaches, where a search along drains and sources stops at the ports and supplies of the block.
 
