@@ -163,10 +163,10 @@ each fix.
      - The library's mirror example uses a stack depth of 3.
      - The generator library
      - The mirror_ratio row of the library sign-off.
-     - Not built yet. The stack and mirror generators exist (spevra::stack,
-       spevra::mirror, whose depth argument sets the stack depth). The
-       library mirror example, its mirror bench and the library sign-off do
-       not, so the mirror_ratio row has not been run and stays pending.
+     - Built. The mirror example mirror_11248 (hv NMOS, 1:1:2:4:8, depth 3)
+       meets mirror_ratio at every corner and temperature of
+       ``signoff run signoff/library.toml``; its worst figure is 0.985 % at
+       ss, 125 C, against 1 %.
 
 Second review
 -------------
@@ -208,9 +208,10 @@ inner node floating below vdd, and the junction of that node leaks into the
 branch and on into cas, which lifts the tune current at code 0. At the cas
 end, a switched-off branch holds its inner node near vdd, so the switches
 are placed there. No layout with the switches at the source end is kept,
-so no figure for that form is given, and the dac_ratio and tune_ratio rows
-measure only the cas-end form. The cascode remains the only p+ diffusion on
-rrep, which is the point of finding 1.
+so no figure for that form is given. Since the findings after the first
+sign-off, each branch joins its units on one inner net and has one switch
+of two units in series at the cas end (case D below). The cascode remains
+the only p+ diffusion on rrep, which is the point of finding 1.
 
 The plan's budget carries about Itune/2 in the amplifier. One unit with its
 gate on vcm carries about 0.7 Itune, because the replica's tail works in the
