@@ -211,3 +211,124 @@ The plan's budget carries about Itune/2 in the amplifier. One unit with its
 gate on vcm carries about 0.7 Itune, because the replica's tail works in the
 triode region and the amplifier's tail does not. The block still meets
 supply_current with 4.8 nA to spare at ff, 125 C, 3.6 V.
+
+Rail against a supply step
+--------------------------
+
+The line_step row steps vdd from 2.7 V to 3.6 V in 10 us at mid code, with
+1 pF from the iref pin to vss. The rail then rises by 694.7 mV at tt,
+702.1 mV at ss, 688.0 mV at ff, 696.4 mV at sf and 693.2 mV at fs, all at
+27 C (``signoff sim signoff/spoilt_gm.toml line --corner CORNER --samples 0``),
+about seven times the limit.
+
+The iref pin sits one reference Vsg and one cascode-bias Vsg below vdd, so it
+must rise by 0.9 V with vdd. Its 1 pF to vss takes that charge through the
+cascode-bias stack, whose source is gref, and so through the reference unit.
+The reference unit can only carry the extra current if gref falls against
+vdd, and the mirror units, whose gates are on gref, copy the rise of current
+into rrep and so into the rail. A study deck of the step alone on the
+extracted block (the step part of the line bench, tt, 27 C, not kept) shows
+vdd - v(gref) rising from 0.495 V to 0.734 V within 11 us of the step, while
+the pin lags vdd by 0.62 V at the end of the step and catches up after about
+0.3 ms.
+
+Estimate from the capacitances and currents
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To follow the step, the pin needs 1 pF x 0.9 V / 10 us = 90 nA, which is 383
+times the 0.235 nA of the PTAT source at 27 C, so the reference current would
+rise by a factor of about 384. The rail of the line bench at tt, 27 C is 0.79986 V,
+1.0145 V and 1.0621 V at codes 0, 8 and 15 (0.5, 8.5 and 15.5 units), which is
+76.4 mV for each factor of e in Itune. The rail follows the replica's PMOS and
+NMOS in series, so one weak-inversion Vsg moves by half of that, 38.2 mV for
+each factor of e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Estimate
+     - Study deck or bench
+   * - Rise of vdd - v(gref)
+     - 38.2 mV x ln 384 = 227 mV
+     - 239 mV (study deck)
+   * - Rail excursion
+     - 76.4 mV x ln 384 = 455 mV
+     - 694.66 mV (line bench)
+
+The estimate of the rail leaves out the rail's own response to the step,
+which the study deck puts at about 80 mV with the pin and the unit gates made
+to follow vdd, and the overshoot of the rail loop.
+
+Variants tried in the study deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each variant below is an edit of the extracted netlist of spoilt_gm, run with
+the step alone. Ideal resistors and capacitors stand for devices not drawn.
+None of them is in the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Variant
+     - Corner
+     - Rail excursion (mV)
+   * - As built
+     - tt
+     - 694
+   * - The pin's 1 pF to vdd in place of vss
+     - tt
+     - 142
+   * - Unit gates on their own node, 100 Mohm from gref and 5 pF to vdd
+     - tt
+     - 100
+   * - As above, and the cascode gate on its own node, 1 Gohm from iref and
+       1 pF to vdd, with 2 pF from cas to vdd
+     - tt
+     - 87
+   * - As above, with the rail's ring area taken off the pass dummy (see
+       below)
+     - tt, ss, ff, sf
+     - 65, 60, 70, 66
+   * - Unit-gate filter alone, with the rail's ring area taken off
+     - tt
+     - 81
+   * - 5 pF from gref to vdd, no resistor
+     - tt
+     - 281
+   * - 20 pF from gref to vdd, no resistor
+     - tt
+     - rail not settled at the step
+   * - Unit-gate filter drawn as two series units with their gate on iref,
+       5 pF to vdd
+     - tt
+     - 243
+   * - The same filter units with their gate on a node held by 1 pF to vdd
+       and fed by a diode-connected unit from iref
+     - tt
+     - not started (rail at 0.11 V at the step)
+
+The unit-gate filter is what wins the row, and it needs about 100 Mohm that
+holds during the step. An hv unit gives that resistance in weak inversion
+only with its gate about 0.75 V below gref, which is the level of iref. The
+iref node itself lags the step, so a filter unit with its gate there opens
+exactly while gref is disturbed. A diode-connected unit that sets a held
+gate node leaves that node at an offset set by junction leakage, and in the
+study deck the unit gates were still only 0.2 V below vdd when the step came. The cascode gate meets the same
+problem. No drawn form of the filter has been found yet, so line_step stays
+on the pending list.
+
+What the cascode filter and the 2 pF on cas remove is a second, smaller
+dip. The on switches of the branches have their gates at 0 V, so cas and the
+branch nodes carry about 0.1 pF to a node that does not follow vdd. They lag
+the step by up to 0.4 V, and the tune current that charges them afterwards is
+missing from rrep for about 50 us.
+
+The extraction of spoilt_gm gives the source of the pass device's dummy
+(MD1), whose body is vdd, an area of 199 um2 with 812 um of edge on rail. That
+is the shape of a ring, not of the dummy's own diffusion, so the netlist
+carries a large junction from rail to vdd. In the extraction of gm_core alone
+the same kind of area sits on a dummy whose body is rail, where it does no
+harm. Once the tune array follows the step, that junction alone adds
+about 20 mV to 35 mV to the excursion in the study deck.
