@@ -218,6 +218,161 @@ gate on vcm carries about 0.7 Itune, because the replica's tail works in the
 triode region and the amplifier's tail does not. The block still meets
 supply_current with 4.8 nA to spare at ff, 125 C, 3.6 V.
 
+Findings after the first sign-off
+---------------------------------
+
+The first sign-off held the flatness, temperature, line and offset rows at
+mid code only. The rows over the tune range (codes 0 and 15), the spread of
+Gm over mismatch and the common-mode bench brought the cases below. The
+figures marked before come from ``make`` on the layout of the first
+sign-off. Those marked after come from ``make`` (``signoff run
+signoff/spoilt_gm.toml``, SIGNOFF PASS) on the present layout, or from the
+command named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 32 36
+
+   * - Case
+     - Failing case
+     - Fix
+     - Figures
+   * - A
+     - gm_flat_pct was the largest excursion of a point derivative on the
+       0.3 mV grid of the ramp, so one solver step set it. Code 0 gave
+       8.25 % at ss, -40 C and 8.67 % at fs, 27 C, both from single points
+       (the 8.67 % at vd = 75.6 mV against a smooth 5.2 % around it).
+     - The dc bench takes Gm as the slope of the output current over a 9 mV
+       window of vd (30 grid steps). At this width the narrowest peak of
+       the hand analysis (r = 5, -40 C) moves by less than 0.03 points
+       (0.02 points from the law's 4.10 % at 10 mV). A second run, with vd
+       held at 73 mV and at 77 mV for 200 ms each, takes Gm at 75 mV again;
+       stretch row gm_shape_points prints the difference.
+     - Before: code 0 flatness 5.07 % to 8.67 %. After: gm_flatness_codes
+       at most 5.15 % (ff, code 0, 27 C); gm_flatness at most 3.26 %.
+       Tolerance: reltol 1e-6 against 1e-7 moved code-0 flatness by
+       0.002 points at tt, 27 C (5.136 % against 5.134 %) and by 0.001
+       points at ss, -40 C (the dc deck of the build with only the option
+       changed). Held points against the window at 75 mV: -0.081 points at
+       code 0 and -0.013 points at code 8 (gm_shape_points, tt, 27 C).
+   * - B
+     - Flatness is worse at code 0 than at mid code (5 % against 2 % to
+       3 %).
+     - None needed: the cause is the inversion level of the pair and tail
+       units (*Spoilt current source*, section Cause of the low-code
+       flatness loss). At code 0 the units are deep in weak inversion and
+       the tail acts as r = 5.1; at higher codes the effective r falls
+       toward 4. Drain-induced barrier lowering, rail droop and leakage into
+       rrep are each shown there to be far smaller.
+     - Code 0, tt, 27 C: the analysis with the inversion level gives
+       5.03 % and r = 5.12, the extracted core 5.06 % and r = 5.13. Every
+       flatness row is met with at least 2.8 points to spare.
+   * - C
+     - The end dummies of gm_core's pairs had their drains on outn, so
+       their junctions put a systematic offset into the block at 125 C.
+     - Every dummy of every generator stands on an island of its own with
+       each region on its tie net (spevra::dummy_regions), so no dummy
+       carries current into a signal node. The cascode of tune_dac keeps
+       one dummy, on vdd.
+     - Systematic offset at code 0, 125 C: before 0.84 mV to 1.15 mV, after
+       0.001 mV to 0.002 mV (offset_mv of the dc bench at code 0, 125 C,
+       every corner). offset_sigma 0.935 mV, offset_sigma_codes 0.939 mV.
+   * - D
+     - At code 0 and 125 C the tune current did not follow the PTAT
+       reference, so Gm drifted by 32.9 % to 63.3 % (gm_temperature_codes)
+       and spanned up to 5.25 % over vdd (gm_line_codes, ff).
+     - The leaks were found with analysis/tune_leakage.py on the extracted
+       tune_dac: fifteen off switch units below threshold, and p+ regions
+       on cas and rrep, among them two dummies of the cascode row whose
+       gates on vdd sat over a region on rrep and on cas. Each branch now
+       joins its units on one net and has one switch of two units in
+       series, in two switch rows whose pairs share one cas region; the
+       half-unit branch goes straight to cas; no dummy region lies on cas
+       or rrep.
+     - Itune at code 0, ff, 125 C, rrep at 0.7 V, against 155.9 pA from the
+       reference: before 266.5 pA and 278.2 pA at 2.7 V and 3.6 V (+71 %,
+       +79 %; 42.9 pA through the switch gates), after 177.6 pA and
+       180.6 pA (+14 %, +16 %; 6.7 pA). At 3.3 V before: tt +58 %, ss
+       +50 %, sf +65 %, fs +54 %. dac_itune_low at 125 C: before 0.229 nA
+       to 0.273 nA, after at most 0.179 nA (PTAT value 0.157 nA). After:
+       gm_temperature_codes at most 7.75 %, gm_line_codes at most 2.11 %,
+       tune_ratio at least 25.4 (was 16.7), tune_dac 79.2 um by 73.5 um
+       (was 97.2 um by 74.9 um).
+   * - E
+     - Gm over the 40 mismatch samples spanned 48.4 nS to 58.9 nS, set by
+       the offset of gm_amp, whose input and load devices were single
+       units.
+     - gm_amp's input pair and mirror load are common-centroid pairs of two
+       units a device from the pair generator.
+     - After: 47.7 nS to 56.2 nS, sigma 1.91 nS (3.7 %, was 4.1 %) at mid
+       code; 3.4 % at code 15, 4.2 % at code 0. The amplifier's offset is
+       now about a third of the spread. phase_margin is at least 47.8 deg
+       (ff, code 15, 125 C; was 58.2 deg), still above its 45 deg; startup
+       at most 3.21 ms; supply_current at most 9.88 nA.
+   * - F
+     - The input common mode of a filter is not always vcm.
+     - The cm bench moves the input common mode 30 mV above and below vcm,
+       outputs at vcm. The tail gates stay on vcm while the pair gates
+       move, so the N half gains current and the P half loses it.
+     - gm_common_mode 9.9 % to 21.7 %, cm_transconductance -67.4 nS to
+       -73.7 nS. By hand from the law, each half's current moves by
+       IT0 r/((r + 2) n UT), 79.5 nS for the N half and 69.5 nS for the P
+       half at 4 nA, tt, 27 C, so (i(outp) + i(outn))/2 moves by
+       -74.5 nS per volt; the bench gives -73.1 nS there (2 % apart).
+
+For the filter tile, case F means that the block does not hold its own
+input common mode. The tile must keep each integrator's input common mode
+within the range over which gm_mid and gm_flatness hold, through the
+common-mode feedback of its mirrors as in Section III of "Low-Power MOS
+Integrated Filter with Transconductors with Spoilt Current Sources". The dc
+bench with cm_offset at tt, 27 C (``signoff sim signoff/spoilt_gm.toml dc
+--corner tt --at cm_offset=OFFSET --samples 0``) gives the range below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input common mode against vcm (mV)
+     - -50
+     - -40
+     - -30
+     - -20
+     - -10
+     - 0
+     - +10
+     - +15
+     - +20
+     - +30
+   * - Gm at balance (nS)
+     - 56.2
+     - 54.0
+     - 52.4
+     - 51.4
+     - 51.3
+     - 52.2
+     - 54.0
+     - 55.3
+     - 56.7
+     - 60.1
+   * - Flatness (%)
+     - 19.3
+     - 11.7
+     - 4.8
+     - 0.9
+     - 2.9
+     - 2.3
+     - 2.7
+     - 5.9
+     - 9.6
+     - 18.1
+
+gm_mid and gm_flatness hold from -30 mV to +15 mV about vcm, and flatness
+limits the range at both ends. The pair gates move while the tail gates stay
+on vcm, so each half's tail works as if r were scaled by exp(-dV/(n UT)) for
+the N half and by exp(dV/(n UT)) for the P half: 30 mV takes the N half to
+r = 2.2 and the P half to r = 10.4, far from the r = 5 that flattens each.
+The paper's own analysis keeps the tail gate at the mean of the input gates,
+which the filter's common-mode feedback provides.
+
 Rail against a supply step
 --------------------------
 

@@ -74,7 +74,7 @@ The specification is the locked set of files signoff/*.limits.toml, copied uncha
 | code0 to code3 | input | tune code, 0 V or vdd, from a register on the same vdd (the code pins follow the supply node in every bench) |
 | rail | output | regulated cell supply, for probing and for further cores |
 
-The input common mode must stay within -30 mV and +10 mV of vcm for gm_mid and gm_flatness to hold at tt, 27 C (cm study in *Design review*, section Findings after the first sign-off).
+The input common mode must stay within -30 mV and +15 mV of vcm for gm_mid and gm_flatness to hold at tt, 27 C (*Design review*, section Findings after the first sign-off).
 
 Every cell is drawn by a recipe in cells/ and has an xschem schematic in xschem/. doc/spoilt_source.md holds the hand analysis that chose r, doc/current_budget.md the current of each branch, and doc/design_review.rst the project's table of the design review.
 
