@@ -139,10 +139,14 @@ each fix.
        .options line.
      - Benches
      - The startup row at codes 0, 8 and 15.
-     - Built. The startup and cm2f benches set method=gear and
-       reltol=1e-4, and all 45 startup runs finish. The other transient
-       benches (dc, line, temp and tune) set method=gear with
-       reltol=1e-6.
+     - Built. Every whole-block bench takes its solver options from
+       bench/options.spice (method=gear, reltol 1e-6, each option with its
+       reason); the startup bench alone sets reltol 1e-4 and itl4 100 on
+       top of them, and all 45 startup runs finish. The cm2f bench moved
+       to reltol 1e-6 with its figure unchanged (2.74784 % against
+       2.74785 % at ss, -40 C). The cell benches core_dc and dac_tune solve
+       dc sweeps and operating points and keep their own options, each
+       with its reason in the deck.
    * - 9
      - Minimum-size hv inverters for the code leak 0.2 nA to 0.3 nA each at
        ff, 125 C, 3.6 V, about 0.9 nA for the four, and the current budget

@@ -92,6 +92,8 @@ signoff/library.toml signs off the generators on their own, through example cell
 
 ## Benches
 
+The whole-block benches share their surroundings of spoilt_gm (bench/surroundings.spice: vd about the input common mode, the outputs held at vcm, 1 pF on iref and on each code pin) and their solver options (bench/options.spice), and add only their own stimulus and control block.
+
 | Bench | Measures |
 |---|---|
 | dc | Gm at balance, flatness over abs(vd) up to 100 mV, offset and supply current of the whole block, from vd ramps after a supply ramp |
