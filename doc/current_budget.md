@@ -27,19 +27,19 @@ Figures are at mid code 8 with vd = 0.
 
 | Branch | Plan at tt, 27 C (nA) | tt, 27 C, 3.3 V (nA) | ff, 125 C, 3.6 V (nA) |
 |---|---|---|---|
-| core (pass device) | about 4.0 | 3.9936 | 5.2434 |
-| replica (Itune) | about 2.0 | 1.9986 | 2.6371 |
-| amp | about 1.0 | 1.3943 | 1.8483 |
-| reference and cascode bias | at most 0.6 | 0.2350 | 0.3117 |
-| logic | | 0.0005 | 0.1439 |
-| other | | 0.0000 | 0.0000 |
-| Total into vdd | at most 7.6 | 7.6220 | 10.1844 |
-| Amplifier tail, to vss | | 1.3935 | 1.8320 |
+| core (pass device) | about 4.0 | 3.9935 | 5.0914 |
+| replica (Itune) | about 2.0 | 1.9997 | 2.5587 |
+| amp | about 1.0 | 1.3950 | 1.7946 |
+| reference and cascode bias | at most 0.6 | 0.2351 | 0.3119 |
+| logic | | 0.0007 | 0.1247 |
+| other | | 0.0007 | 0.0008 |
+| Total into vdd | at most 7.6 | 7.6247 | 9.8819 |
+| Amplifier tail, to vss | | 1.3941 | 1.7823 |
 
-At tt, 27 C the total is 0.022 nA above the plan's 7.6 nA. The core, replica and reference branches sit at their planned values, and the excess is in gm_amp, whose tail draws 0.70 Itune instead of Itune/2. At ff, 125 C, 3.6 V the branches fed from iref grow by about the PTAT ratio of 1.33, and leakage adds 0.14 nA in the code inverters and 0.19 nA of n-well junction current in the other branches. The total of 10.18 nA leaves 4.8 nA to the limit of 15 nA.
+At tt, 27 C the total is 0.025 nA above the plan's 7.6 nA. The core, replica and reference branches sit at their planned values, and the excess is in gm_amp, whose tail draws 0.70 Itune instead of Itune/2. At ff, 125 C, 3.6 V the branches fed from iref grow by about the PTAT ratio of 1.33, and leakage adds 0.12 nA in the code inverters. The replica carries 2.559 nA against 2.649 nA (8.5 units at 0.3117 nA), and the core 5.091 nA, since the tune array's leakage into rrep was cut (*Design review*, case D of the findings after the first sign-off). The total of 9.88 nA leaves 5.1 nA to the limit of 15 nA.
 
-The dc bench reports a supply_current of 7.625 nA at tt, 27 C. The difference of 0.003 nA is about the current that its rshunt of 1e15 ohm from every node draws, which this bench leaves out.
+The dc bench reports a supply_current of 7.624 nA at tt, 27 C and 9.881 nA at ff, 125 C, within 0.001 nA of this bench.
 
 ## Runs
 
-Both columns come from the extracted netlist. The bench is listed in signoff/spoilt_gm.toml with stretch rows budget_core, budget_replica, budget_amp, budget_reference and budget_logic at -40, 27 and 125 C, so `make` (`signoff run signoff/spoilt_gm.toml`) measures them at every corner and prints them in build/signoff/spoilt_gm/spec/table.md. The two columns above are its tt, 27 C and ff, 125 C points. The locked ff corner has vdd at 3.6 V. One point alone is run by `signoff sim signoff/spoilt_gm.toml budget --corner tt` or `--corner ff --at temp=125`.
+Both columns come from the extracted netlist. The bench is listed in signoff/spoilt_gm.toml with stretch rows budget_core, budget_replica, budget_amp, budget_reference and budget_logic at -40, 27 and 125 C, so `make` (`signoff run signoff/spoilt_gm.toml`) measures them at every corner and prints them in build/signoff/spoilt_gm/spec/table.md. The two columns above are its tt, 27 C and ff, 125 C points, from the run of `make` after the tune array's switches were reworked (SIGNOFF PASS). The locked ff corner has vdd at 3.6 V. One point alone is run by `signoff sim signoff/spoilt_gm.toml budget --corner tt` or `--corner ff --at temp=125`.
