@@ -36,7 +36,7 @@ Figures are at mid code 8 with vd = 0.
 | Total into vdd | at most 7.6 | 7.6247 | 9.8819 |
 | Amplifier tail, to vss | | 1.3941 | 1.7823 |
 
-At tt, 27 C the total is 0.025 nA above the plan's 7.6 nA. The core, replica and reference branches sit at their planned values, and the excess is in gm_amp, whose tail draws 0.70 Itune instead of Itune/2. At ff, 125 C, 3.6 V the branches fed from iref grow by about the PTAT ratio of 1.33, and leakage adds 0.12 nA in the code inverters. The replica carries 2.559 nA against 2.649 nA (8.5 units at 0.3117 nA), and the core 5.091 nA, since the tune array's leakage into rrep was cut (*Design review*, case D of the findings after the first sign-off). The total of 9.88 nA leaves 5.1 nA to the limit of 15 nA.
+At tt, 27 C the total is 0.025 nA above the plan's 7.6 nA. The core, replica and reference branches sit at their planned values, and the excess is in gm_amp, whose tail draws 0.70 Itune instead of Itune/2. At ff, 125 C, 3.6 V the branches fed from iref grow by about the PTAT ratio of 1.33, and leakage adds 0.12 nA in the code inverters. The replica carries 2.559 nA, 3.4 % below 8.5 units of the PTAT unit current (2.649 nA), and the core 5.091 nA. Before the tune array's leakage into rrep was cut (*Design review*, case D of the findings after the first sign-off) they carried 2.637 nA and 5.243 nA. The total of 9.88 nA leaves 5.1 nA to the limit of 15 nA.
 
 The dc bench reports a supply_current of 7.624 nA at tt, 27 C and 9.881 nA at ff, 125 C, within 0.001 nA of this bench.
 
