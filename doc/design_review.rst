@@ -324,6 +324,49 @@ command named.
        half at 4 nA, tt, 27 C, so (i(outp) + i(outn))/2 moves by
        -74.5 nS per volt; the bench gives -73.1 nS there (2 % apart).
 
+Case D in figures: Itune at code 0 and 125 C from the dac_tune bench
+(tune_dac alone, iref from the PTAT model), against the reference's PTAT
+value of half a unit, 0.1559 nA. The first column is the first sign-off (its
+closing figures), the second the layout with only the cascode's dummies
+moved, the third the present one, each from ``make``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First sign-off (nA)
+     - Cascode dummies moved (nA)
+     - Present (nA)
+     - Present against PTAT
+   * - tt
+     - 0.244
+     - 0.2256
+     - 0.1743
+     - +11.8 %
+   * - ss
+     -
+     - 0.2135
+     - 0.1707
+     - +9.5 %
+   * - ff
+     - 0.273
+     - 0.2494
+     - 0.1795
+     - +15.1 %
+   * - sf
+     -
+     - 0.2349
+     - 0.1760
+     - +12.9 %
+   * - fs
+     -
+     - 0.2192
+     - 0.1730
+     - +11.0 %
+
+The first sign-off's closing figures give 0.229 nA to 0.273 nA over the
+corners and name only tt and ff.
+
 For the filter tile, case F means that the block does not hold its own
 input common mode. The tile must keep each integrator's input common mode
 within the range over which gm_mid and gm_flatness hold, through the
