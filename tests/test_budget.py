@@ -195,9 +195,11 @@ def test_script_prints_figures():
     assert done.returncode == 0, done.stderr
     printed = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
     assert list(printed) == ["idd_na"] + [f"{branch}_na" for branch in budget.BRANCHES] + ["tail_na"]
-    assert printed["reference_na"] == pytest.approx(0.235, rel=1e-4)
+    # rshunt of 1e15 ohm on every node draws a few tens of fA beside the
+    # branch currents, so the figures are held to 50 fA
+    assert printed["reference_na"] == pytest.approx(0.235, abs=5e-5)
     assert printed["logic_na"] == pytest.approx(3.3, rel=1e-4)
-    assert printed["other_na"] == pytest.approx(0, abs=1e-6)
+    assert printed["other_na"] == pytest.approx(0, abs=5e-5)
     assert printed["core_na"] > 0 and printed["replica_na"] > 0 and printed["amp_na"] > 0 and printed["tail_na"] > 0
     branches = sum(printed[f"{branch}_na"] for branch in budget.BRANCHES)
     assert branches == pytest.approx(printed["idd_na"], rel=1e-4)

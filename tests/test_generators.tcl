@@ -68,11 +68,12 @@ must_pass "break" {spevra::row {name break_row gates {g g} regions {s d/e s} sid
 must_equal "break width" [spevra::geometry break_row width] 23.0
 must_fail "break garbled" {spevra::row {name breakbad_row gates {g g} regions {s d/ s} sides {top top}}} "*'d/' is not a net*"
 
-# geometry worked from the unit rules: six gates of 10 um and seven 0.5 um regions
+# geometry worked from the unit rules: six gates of 10 um, seven 0.5 um
+# regions, and a break of 0.5 um and 1.0 um before each dummy
 spevra::pair {name abba_pair units 2 tie vss}
-must_equal "ABBA row width" [spevra::geometry abba_pair width] 63.5
+must_equal "ABBA row width" [spevra::geometry abba_pair width] 66.5
 must_equal "ABBA gates" [spevra::geometry abba_pair gates] {vss a b b a vss}
-must_equal "ABBA regions with dummies" [spevra::geometry abba_pair regions] {da da s db s da da}
+must_equal "ABBA regions with dummies" [spevra::geometry abba_pair regions] {vss vss/da s db s da/vss vss}
 set unit [spevra::unit {name lone_unit}]
 must_equal "unit width" [spevra::geometry $unit width] 11.0
 must_equal "unit tracks" [lsort [dict keys [spevra::geometry $unit tracks]]] {d s}
@@ -88,8 +89,10 @@ must_equal "the first stack turns to share its source" \
 must_equal "stacks with no net in common break" \
     [spevra::join_stacks {{s d {g} {top}} {t e {g} {top}}} t 0] \
     {{g g} {s d/t e} {top top}}
-must_equal "dummies short to the end regions" \
-    [lindex [spevra::join_stacks {{s d {g} {top}}} t 1] 1] {s s d d}
+must_equal "dummies stand apart on the tie net" \
+    [lindex [spevra::join_stacks {{s d {g} {top}}} t 1] 1] {t t/s d/t t}
+must_equal "a dummy beside a tie region needs no break" \
+    [lindex [spevra::join_stacks {{t d {g} {top}}} t 1] 1] {t t d/t t}
 must_equal "span with one break" [spevra::row_span 2 {s d/s e}] 23.0
 
 # stack

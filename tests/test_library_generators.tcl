@@ -16,7 +16,7 @@ set cross_rows [spevra::geometry cross_pair rows]
 must_equal "cross has two rows" [llength $cross_rows] 2
 must_equal "cross first row" [spevra::geometry [lindex $cross_rows 0 0] gates] {vss a b b a vss}
 must_equal "cross second row" [spevra::geometry [lindex $cross_rows 1 0] gates] {vss b a a b vss}
-must_equal "cross second row regions" [spevra::geometry [lindex $cross_rows 1 0] regions] {db db s da s db db}
+must_equal "cross second row regions" [spevra::geometry [lindex $cross_rows 1 0] regions] {vss vss/db s da s db/vss vss}
 must_equal "cross ports" [lsort [dict keys [spevra::geometry cross_pair ports]]] {a b da db s}
 must_equal "cross rows share a width" [spevra::geometry [lindex $cross_rows 1 0] width] [spevra::geometry cross_pair width]
 
