@@ -3,7 +3,10 @@ set amp [uplevel #0 [list source cells/gm_amp.tcl]]
 
 set margin 1.0
 set ring_width 0.6
-set gap 6.0
+set well_margin 1.0
+set low_gap 1.5
+set high_gap 1.0
+set cc_gap 2.0
 
 # pass device from vdd to rail, in a well of its own
 set pass_gates {vdd out vdd}
@@ -18,39 +21,52 @@ set pass_ring [spevra::ring [list name reg_pass_ring kind nwell net vdd width $r
 # loop bench over the rail at codes 0, 8 and 15
 set cc [spevra::cmim [list name reg_cc unit 10 weights {2} dummies 0 top out bottoms {vdd}]]
 
-# placement, bottom up: replica, amplifier, pass device
+# placement, bottom up and flush left: replica, amplifier, then the pass
+# device with the capacitor beside it
 lassign [spevra::geometry $replica bbox] rx1 ry1 rx2 ry2
 lassign [spevra::geometry $amp bbox] ax1 ay1 ax2 ay2
 lassign [spevra::geometry $pass_ring outer] qx1 qy1 qx2 qy2
+lassign [spevra::geometry $cc bbox] kx1 ky1 kx2 ky2
+lassign [dict get [spevra::geometry $cc ports] out] - tx1 ty1 tx2 ty2
 set replica_x [expr {-$rx1}]
 set replica_y [expr {-$ry1}]
-set amp_x [expr {$replica_x + ($rx2 - $rx1 - ($ax2 - $ax1)) / 2.0 - $ax1}]
-set amp_y [expr {$replica_y + $ry2 + $gap - $ay1}]
-set pass_x [expr {$amp_x + ($ax1 + $ax2) / 2.0 - $pass_width / 2.0}]
-set pass_y [expr {$amp_y + $ay2 + $gap + 1.0 - $qy1}]
+set amp_x [expr {-$ax1}]
+set amp_y [expr {$replica_y + $ry2 + $low_gap - $ay1}]
+set pass_x [expr {$well_margin - $qx1}]
+set pass_y [expr {$amp_y + $ay2 + $high_gap + $well_margin - $qy1}]
+set stack_x [expr {$pass_x + $qx2 + $well_margin + $cc_gap}]
+set cc_x [expr {$stack_x + 3.0 - $tx1}]
+set cc_y [expr {$pass_y + $qy1 - $ky1}]
 
 spevra::new_cell gm_regulator
 spevra::place $replica $replica_x $replica_y
 spevra::place $amp $amp_x $amp_y
 spevra::place $pass $pass_x $pass_y
 spevra::place $pass_ring $pass_x $pass_y
-lassign [spevra::geometry $cc bbox] kx1 ky1 kx2 ky2
-set cc_x [expr {$pass_x + $qx2 + 8.0 - $kx1}]
-set cc_y [expr {$pass_y + $qy1 - $ky1}]
 spevra::place $cc $cc_x $cc_y
 
 lassign [spevra::geometry $replica rings] replica_n replica_p
 lassign [spevra::geometry $amp rings] amp_n amp_p
-set low_gap [expr {$replica_y + $ry2 + $gap / 2.0}]
-set high_gap [expr {$amp_y + $ay2 + $gap / 2.0}]
+set low [expr {$replica_y + $ry2 + $low_gap / 2.0}]
+set high [expr {$amp_y + $ay2 + $high_gap / 2.0}]
+set bottom [expr {$replica_y + $ry1}]
+set top [expr {max($pass_y + $qy2 + $well_margin, $cc_y + $ky2)}]
 
 # between replica and amplifier
 set vcm_low [spevra::line_end $replica $replica_x $replica_y vcm top]
-spevra::bridge $vcm_low [spevra::line_end $amp $amp_x $amp_y vcm bottom] [expr {$low_gap - 1.0}]
+spevra::bridge $vcm_low [spevra::line_end $amp $amp_x $amp_y vcm bottom] [expr {$low - 1.0}]
 set rrep_low [spevra::ring_tap $replica_p $replica_x $replica_y top 3.0]
-spevra::bridge $rrep_low [spevra::line_end $amp $amp_x $amp_y rrep bottom] [expr {$low_gap + 1.0}]
+spevra::bridge $rrep_low [spevra::line_end $amp $amp_x $amp_y rrep bottom] [expr {$low + 1.0}]
 set vss_low [spevra::ring_tap $replica_n $replica_x $replica_y top 1.5]
-spevra::bridge $vss_low [spevra::ring_tap $amp_n $amp_x $amp_y bottom 1.5] $low_gap
+spevra::bridge $vss_low [spevra::ring_tap $amp_n $amp_x $amp_y bottom 1.5] $low
+
+# vcm and rrep run out along the right side, past the amplifier, to the
+# cell's top and bottom edges
+set right [expr {$amp_x + $ax2}]
+set vcm_port [list [expr {$right + 2.5}] $top]
+spevra::bridge $vcm_low $vcm_port [expr {$low - 1.0}]
+set rrep_port [list [expr {$right + 1.3}] $bottom]
+spevra::bridge $rrep_low $rrep_port [expr {$low + 1.0}]
 
 # between amplifier and pass device
 proc track_point {placed net along} {
@@ -73,15 +89,14 @@ proc strip_point {placed net} {
 }
 set pass_placed [list $pass $pass_x $pass_y]
 set rail_point [track_point $pass_placed rail 2.0]
-spevra::bridge [spevra::line_end $amp $amp_x $amp_y rail top] $rail_point [expr {$high_gap - 1.0}]
-spevra::bridge [spevra::line_end $amp $amp_x $amp_y out top] [strip_point $pass_placed out] $high_gap
+spevra::bridge [spevra::line_end $amp $amp_x $amp_y rail top] $rail_point [expr {$high - 1.0}]
+spevra::bridge [spevra::line_end $amp $amp_x $amp_y out top] [strip_point $pass_placed out] $high
 spevra::bridge [spevra::ring_tap $amp_p $amp_x $amp_y top 1.5] \
-    [spevra::ring_tap $pass_ring $pass_x $pass_y bottom 1.5] [expr {$high_gap + 1.0}]
+    [spevra::ring_tap $pass_ring $pass_x $pass_y bottom 1.5] [expr {$high + 1.0}]
 
 # capacitor: its top plate port on topmetal2 is carried out to the left and
-# down to metal3; its bottom bus is on metal3 already
-lassign [dict get [spevra::geometry $cc ports] out] layer tx1 ty1 tx2 ty2
-set stack_x [expr {$cc_x + $tx1 - 3.0}]
+# down to metal3; its bottom bus is on metal3 already, and is taken up to the
+# pass ring's top side, above the capacitor's own metal4
 set stack_y [expr {$cc_y + ($ty1 + $ty2) / 2.0}]
 spevra::rect m7 [expr {$stack_x - 1.0}] [expr {$cc_y + $ty1}] [expr {$cc_x + $tx2}] [expr {$cc_y + $ty2}]
 spevra::cmim_via via6 $stack_x $stack_y 1.9
@@ -89,24 +104,21 @@ spevra::rect m6 [expr {$stack_x - 1.0}] [expr {$stack_y - 1.0}] [expr {$stack_x 
 spevra::cmim_via via5 $stack_x $stack_y 0.62
 spevra::rect m5 [expr {$stack_x - 0.5}] [expr {$stack_y - 0.5}] [expr {$stack_x + 0.5}] [expr {$stack_y + 0.5}]
 spevra::via 3 5 $stack_x $stack_y
-spevra::bridge [list $stack_x $stack_y] [spevra::line_end $amp $amp_x $amp_y out top] [expr {$high_gap + 2.0}]
+spevra::bridge [list $stack_x $stack_y] [spevra::line_end $amp $amp_x $amp_y out top] [expr {$high + 2.0}]
 lassign [dict get [spevra::geometry $cc ports] vdd] layer bx1 by1 bx2 by2
 set bottom_point [list [expr {$cc_x + ($bx1 + $bx2) / 2.0}] [expr {$cc_y + ($by1 + $by2) / 2.0}]]
-spevra::bridge $bottom_point [spevra::ring_tap $pass_ring $pass_x $pass_y bottom 6.5] [expr {$high_gap + 3.0}]
+spevra::bridge $bottom_point [spevra::ring_tap $pass_ring $pass_x $pass_y top [expr {$qx2 - $qx1 - 1.5}]] \
+    [expr {$pass_y + $qy2 + $well_margin}]
 
 # ports, each a short metal3 line
 set ports {}
-foreach {net point} [list vcm $vcm_low rrep $rrep_low vss $vss_low rail $rail_point \
-        vdd [spevra::ring_tap $pass_ring $pass_x $pass_y top 1.5]] {
+foreach {net point} [list vcm $vcm_port rrep $rrep_port vss [spevra::ring_tap $replica_n $replica_x $replica_y bottom 1.5] \
+        rail $rail_point vdd [spevra::ring_tap $pass_ring $pass_x $pass_y top 1.5]] {
     lassign $point x y
     spevra::point_pin $net $point
     dict set ports $net [list $x $y $y]
 }
 
-lassign [spevra::placed_box $replica $replica_x $replica_y] bx1 by1 bx2
-lassign [spevra::geometry $pass_ring outer] - - - qy2
-lassign [spevra::placed_box $cc $cc_x $cc_y] - - kx2 ky2
 set spevra::geometry(gm_regulator) [dict create ports $ports \
-    bbox [list [expr {min($bx1, $amp_x + $ax1)}] $by1 [expr {max($bx2, $amp_x + $ax2, $kx2)}] \
-        [expr {max($pass_y + $qy2, $ky2) + 1.0}]]]
+    bbox [list 0 $bottom [expr {$right + 3.0}] $top]]
 return gm_regulator
