@@ -15,3 +15,9 @@ check-geometry: $(LAYOUTS)
 
 $(CELLS:%=check-geometry-%): check-geometry-%: $(GDS_DIR)/%.gds
 	$(PYTHON_EXE) check/geometry.py --gds $< --expected check/expected/$*.toml
+
+.PHONY: floorplan
+
+# device areas and boxes of the built block
+floorplan: $(GDS_DIR)/spoilt_gm.gds
+	$(PYTHON_EXE) analysis/floorplan.py --gds $<

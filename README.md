@@ -26,6 +26,7 @@ Nearly all the time of a clean `make` goes into the benches of signoff run. In t
 | analysis-fixture | new device runs for the hand analysis, written into tests/fixtures/ (not part of CI) |
 | rtl | the tune register as a Verilator library for d_cosim, in build/rtl/ |
 | check-geometry, check-geometry-CELL | the geometry check of every cell, or of one |
+| floorplan | the device areas and cell boxes of build/gds/spoilt_gm.gds, printed by analysis/floorplan.py |
 | test | layouts and netlists, then tests/run.sh |
 | clean | removes build/ |
 
@@ -115,12 +116,12 @@ signoff/library.toml signs off the generators on their own, through example cell
 | cells/ | one layout recipe for each cell, and in cells/library/ those of the library's example cells |
 | xschem/ | cell schematics and symbols, xschemrc, and in xschem/library/ the example cells' schematics |
 | bench/ | testbenches, the code register and PTAT includes, and the command benches |
-| analysis/ | hand analysis of the spoilt source and its device runs, and the library's timing run |
+| analysis/ | hand analysis of the spoilt source and its device runs, the library's timing run, and the floorplan's area count |
 | rtl/ | tune register and its Icarus testbench |
 | check/ | the geometry check and, in check/expected/, the groups and rings each cell must have |
 | signoff/ | configurations, copies of the locked limits, pending |
 | mk/ | make fragments |
-| doc/ | hand analysis, current budget, design review table, the generator library |
+| doc/ | hand analysis, current budget, floorplan, design review table, the generator library |
 | lef/ | the LEF views of spoilt_gm and, in lef/library/, of the example cells, written by Magic and held to the built ones by signoff's rebuilt check |
 | tests/ | tests, cases/ (own inputs), fixtures/ (generated data with the command that made it), faults/ (planted faults), misses (failing cases that stay listed) |
 

@@ -1,0 +1,61 @@
+# Floorplan of spoilt_gm
+
+spoilt_gm is one column of three cells, placed flush left from the bottom up: tune_dac, gm_regulator and gm_core. gm_regulator is a column of its own, with gm_replica at the bottom, gm_amp above it, and the pass device beside the 0.3 pF compensation capacitor at the top. The block is as wide as gm_core (80.7 um), whose tail rows of five units are its widest rows.
+
+The cells stand 1.5 um apart in spoilt_gm (`well_gap` in cells/spoilt_gm.tcl), which keeps every n-well clear of the next cell's p+ ring and holds three metal4 lines at 1 um pitch over the rings. Inside gm_regulator the replica and the amplifier stand 1.5 um apart and the amplifier and the pass well 1 um apart, and the two n-wells on vdd face each other across that gap. The lines between cells are metal3 from each end to a metal4 run, as elsewhere in the generators.
+
+The regulator leaves 6.3 um of the block's width free on its right. That strip carries, on metal3, vdd up from the tune array's well ring to the pass device, vss down from the core's p+ ring to the replica's, and the regulator's own vcm and rrep lines, which leave it at its top and bottom edges there. The rail comes down the right side of the core's well ring to the pass device.
+
+## Cell boxes
+
+Every box is that of the cell's drawn shapes in the GDS. Before is the floorplan this one replaces, with the regulator and the core side by side above the tune array.
+
+| Cell | Before (um) | Before (um2) | Now (um) | Now (um2) |
+|---|---|---|---|---|
+| spoilt_gm | 184.95 x 167.20 | 30924 | 80.70 x 182.04 | 14691 |
+| tune_dac | 79.20 x 73.81 | 5846 | 79.20 x 73.81 | 5846 |
+| gm_regulator | 90.25 x 80.96 | 7307 | 74.40 x 71.66 | 5332 |
+| gm_replica | 59.70 x 34.31 | 2048 | 59.70 x 34.31 | 2048 |
+| gm_amp | 71.70 x 21.77 | 1561 | 71.70 x 21.77 | 1561 |
+| reg_cc (capacitor) | 28.80 x 12.15 | 350 | 28.80 x 12.15 | 350 |
+| gm_core | 80.70 x 34.31 | 2769 | 80.70 x 34.31 | 2769 |
+
+No device was drawn smaller. The cells other than gm_regulator and spoilt_gm are unchanged, so the devices, their matching structure and their sizes in the schematics and the expected files of the geometry check are those of the signed-off block.
+
+## Device groups
+
+The gate area of a group is the area of its active under gate poly. Its least area is, for each row, the box of the row's diffusion and gate poly, which the row generator draws at its least contacted pitch with the dummies and the diffusion breaks the matching structure needs, and for the capacitor the area of its MIM plates. Rings, wells, the spacing between rows and the room for lines are not part of any group, so they make up the overhead.
+
+| Device group | Rows | Gates | Gate area (um2) | Least area (um2) |
+|---|---|---|---|---|
+| core input pairs | 2 | 12 | 240.0 | 393.7 |
+| core tails | 4 | 28 | 560.0 | 809.4 |
+| replica | 6 | 26 | 520.0 | 789.3 |
+| amplifier pair and tail | 2 | 9 | 180.0 | 286.6 |
+| amplifier load | 1 | 6 | 120.0 | 196.8 |
+| pass device | 1 | 3 | 60.0 | 94.7 |
+| compensation capacitor | 1 | 0 | 0.0 | 200.0 |
+| tune mirror | 8 | 33 | 660.0 | 979.5 |
+| tune switches | 2 | 12 | 240.0 | 393.7 |
+| tune bias and cascode | 2 | 7 | 104.2 | 170.9 |
+| code inverters | 4 | 16 | 320.0 | 503.2 |
+| all | 33 | 152 | 3004.2 | 4817.8 |
+
+## Overhead
+
+| Cell | Box (um2) | Least area of its devices (um2) | Overhead |
+|---|---|---|---|
+| spoilt_gm | 14691 | 4818 | 67.2 % |
+| gm_core | 2769 | 1203 | 56.6 % |
+| gm_regulator | 5332 | 1567 | 70.6 % |
+| gm_replica | 2048 | 789 | 61.5 % |
+| gm_amp | 1561 | 483 | 69.0 % |
+| tune_dac | 5846 | 2047 | 65.0 % |
+
+The block's overhead is 9873 um2 (67.2 %), against 26106 um2 (84.4 %) before. The three cells' boxes add up to 13947 um2, so the floorplan itself (the gaps between cells and the strip beside the regulator) costs 744 um2, and the rest lies inside the cells: a ring round each half of every cell, the wells' margins, the row gaps and the reach of each row's ties to its ring. Gate area is 20.4 % of the block.
+
+## How the figures are made
+
+The tables come from the built GDS: `make layouts`, then `make floorplan`, which runs `$PYTHON_EXE analysis/floorplan.py --gds build/gds/spoilt_gm.gds`. The before column is the same command on the GDS built by `make layouts` from the commit before the new floorplan (b798099). The script refuses a missing or unreadable GDS and any row cell that belongs to no device group, and its areas are held to a drawn pair and capacitor in tests/test_floorplan.py.
+
+The block's area is also printed by `signoff run signoff/spoilt_gm.toml` as spoilt_gm.area_um2 (14691) and judged by the cell_area row.
