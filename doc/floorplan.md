@@ -58,4 +58,4 @@ The block's overhead is 9873 um2 (67.2 %), against 26106 um2 (84.4 %) before. Th
 
 The tables come from the built GDS: `make layouts`, then `make floorplan`, which runs `$PYTHON_EXE analysis/floorplan.py --gds build/gds/spoilt_gm.gds`. The before column is the same command on the GDS built by `make layouts` from the commit before the new floorplan (b798099). The script refuses a missing or unreadable GDS and any row cell that belongs to no device group, and its areas are held to a drawn pair and capacitor in tests/test_floorplan.py.
 
-The block's area is also printed by `signoff run signoff/spoilt_gm.toml` as spoilt_gm.area_um2 (14691) and judged by the cell_area row.
+The block's area is also printed by `signoff run signoff/spoilt_gm.toml` as spoilt_gm.area_um2 (14691) and judged by the cell_area row. The whole run on this floorplan ended SIGNOFF PASS, with every binding row met at every corner and the four planted faults caught.
