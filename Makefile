@@ -41,6 +41,7 @@ include mk/xschem.mk
 include mk/code.mk
 include mk/analysis.mk
 include mk/geometry.mk
+include mk/views.mk
 
 signoff: layouts netlists benches
 	@mkdir -p $(LOG_DIR)
