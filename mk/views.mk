@@ -4,6 +4,7 @@ TRACK_DIR := build/model_track
 TRACK := $(TRACK_DIR)/summary.csv
 SIGNOFF_SPEC := build/signoff/spoilt_gm/spec
 DATASHEET_DIR := build/datasheet
+DOC_DIR ?= doc
 
 .PHONY: veriloga model-track model-fit datasheet datasheet-check
 
@@ -36,15 +37,18 @@ model-fit: $(EXTRACTED)
 	python3 check/model_fit.py --runs $(TRACK_DIR) --card veriloga/spoilt_gm.spice
 
 # both read the spec table of the last signoff run and the model-track runs
-# as they are, so neither starts a new signoff run
+# as they are, so neither starts a new signoff run. The check takes the
+# commit line from the committed page, because a later commit that leaves
+# every figure alone must not make the page differ
 datasheet: $(TRACK)
 	python3 doc/datasheet.py --spec $(SIGNOFF_SPEC) --track $(TRACK_DIR) --out doc
 
 datasheet-check: $(TRACK)
 	@rm -rf $(DATASHEET_DIR)
-	python3 doc/datasheet.py --spec $(SIGNOFF_SPEC) --track $(TRACK_DIR) --out $(DATASHEET_DIR)
+	python3 doc/datasheet.py --spec $(SIGNOFF_SPEC) --track $(TRACK_DIR) --out $(DATASHEET_DIR) --stamp-from $(DOC_DIR)/spoilt_gm.md
 	@status=0; \
 	for file in $$(cd $(DATASHEET_DIR) && ls); do \
-		cmp -s $(DATASHEET_DIR)/$$file doc/$$file || { echo "doc/$$file differs from $(DATASHEET_DIR)/$$file; run make datasheet" >&2; status=1; }; \
+		cmp -s $(DATASHEET_DIR)/$$file $(DOC_DIR)/$$file \
+			|| { echo "$(DOC_DIR)/$$file differs from $(DATASHEET_DIR)/$$file; run make datasheet" >&2; status=1; }; \
 	done; \
-	test $$status -eq 0 || { diff -u doc/spoilt_gm.md $(DATASHEET_DIR)/spoilt_gm.md | head -n 40 >&2 || true; exit 1; }
+	test $$status -eq 0 || { diff -u $(DOC_DIR)/spoilt_gm.md $(DATASHEET_DIR)/spoilt_gm.md | head -n 40 >&2 || true; exit 1; }

@@ -251,11 +251,14 @@ def test_ptat_without_unit_current_fails(tmp_path):
 
 # the gate: the committed model against the extracted block
 
+# make leaves runs that are up to date alone, so the verdict is printed again from them
 def test_model_tracks_extracted_block():
-    (ROOT / "build/model_track/summary.csv").unlink(missing_ok=True)
-    done = make("model-track")
-    print(done.stdout[-1500:])
-    assert "tolerance 2 %: pass" in done.stdout
+    make("model-track")
+    done = subprocess.run([sys.executable, "check/model_track.py", "--compare-only"], cwd=ROOT,
+                          capture_output=True, text=True)
+    print(done.stdout)
+    assert done.returncode == 0, done.stdout[-1500:] + done.stderr[-1500:]
+    assert done.stdout.rstrip().endswith("tolerance 2 %: pass")
 
 
 if __name__ == "__main__":
