@@ -36,7 +36,10 @@ WINDOW = WINDOW_STEPS * (VD_STOP - VD_START) / (GRID_POINTS - 1)
 RUN_SECONDS = 600
 
 # the model may miss the transistor Gm by at most this share of the
-# transistor Gm at balance, anywhere over the vd range
+# transistor Gm at balance, anywhere over the vd range. The first fitted
+# card left 1.18 % (the card's header gives the figure of the last fit), and
+# 2 % is a quarter of the 8 % flatness limit, so a filter corner set on the
+# model lands within 2 % on the block
 TOLERANCE_PCT = 2.0
 
 COLUMNS = ("time", "v(vd)", "i(voutp)", "i(voutn)", "i(vsupply)", "v(vcm)", "v(rail)")

@@ -29,6 +29,7 @@ STAMP = re.compile(r"^The figures come from commit (\S+) \((\d{4}-\d{2}-\d{2})\)
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 CODES = range(16)
 TUNE_CORNER = "tt"
+AGREEMENT_PCT = 1.0
 
 
 class DatasheetError(Exception):
@@ -163,6 +164,20 @@ def read_track_results(folder):
     if set(records) != expected:
         raise DatasheetError(f"{shown(summary_path)}: holds {sorted(records)}, not every code and temperature")
     return records, points
+
+
+# Gm at balance of the model-track runs is taken again by the tune bench, from
+# vd steps of +-2 mV, so the two must agree
+def check_agreement(records, tune, tolerance_pct=AGREEMENT_PCT):
+    for (code, temp), record in sorted(records.items()):
+        if temp not in tune:
+            continue
+        bench = tune[temp][code]
+        gap = 100 * (record["gm0_transistor_ns"] / bench - 1)
+        if abs(gap) > tolerance_pct:
+            raise DatasheetError(f"Gm(0) at code {code}, {temp} C is {record['gm0_transistor_ns']:.2f} nS in the "
+                                 f"model-track run and {bench:.2f} nS in the tune bench, {gap:+.2f} % apart "
+                                 f"against {tolerance_pct:g} %")
 
 
 # provenance
@@ -317,8 +332,9 @@ def page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, recor
         + ", ".join(f"{temp} C" for temp in track.TEMPERATURES)
         + f", over vd from {track.VD_START * 1e3:g} mV to {track.VD_STOP * 1e3:g} mV. The error is the model's Gm "
         "less the transistor Gm as a share of the transistor Gm at vd = 0, and its tolerance is "
-        f"{track.TOLERANCE_PCT:g} %. The card is fitted at these same points, so the check shows that the card "
-        "still describes the block, not how it predicts points between them.",
+        f"{track.TOLERANCE_PCT:g} %, a quarter of the flatness limit, so a filter corner set on the model lands "
+        "within that share on the block. The card is fitted at these same points, so the check shows that the "
+        "card still describes the block, not how it predicts points between them.",
         "",
         "| Code | T (C) | Gm(0) transistor (nS) | Gm(0) model (nS) | Largest error (%) | At vd (mV) "
         "| Supply transistor (nA) | Supply model (nA) |",
@@ -328,7 +344,9 @@ def page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, recor
           for (code, temp), r in sorted(records.items())],
         "",
         f"The largest error is {abs(worst['error_pct']):.2f} % at code {worst['code']}, {worst['temp']} C. "
-        "The supply current is reported and not held to a tolerance.",
+        "The supply current is reported and not held to a tolerance. The transistor Gm(0) of these runs agrees "
+        f"with the tune bench's within {AGREEMENT_PCT:g} % at every code and temperature that both run, which the "
+        "generator checks.",
         "",
         "## Runs",
         "",
@@ -354,6 +372,7 @@ def generate(spec, track_folder, out, stamp):
     read_values(Path(spec) / "values.csv")
     tune = read_tune(spec, [temp for temp in temperatures if temp in (-40, 27, 125)])
     records, points = read_track_results(track_folder)
+    check_agreement(records, tune)
     text = page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, records)
     out.mkdir(parents=True, exist_ok=True)
     plot_gm_vd(out / VD_PLOT, points)

@@ -139,6 +139,21 @@ def test_bad_input_fails(path, change, message):
     assert not (folder / "out").exists()
 
 
+@pytest.mark.parametrize("factor, passes", [(1.0095, True), (1.0105, False), (0.9895, False), (0.5, False)],
+                         ids=["within", "just above", "just below", "half"])
+def test_track_and_tune_bench_must_agree(factor, passes):
+    folder = scratch("agreement")
+    spec, track = write_inputs(folder)
+    log = spec / "tune/tt_temp_125/run.log"
+    gm8 = GM[125]
+    log.write_text(log.read_text().replace(f"gm_8 = {gm8:.6e}", f"gm_8 = {gm8 / factor:.6e}"))
+    if passes:
+        datasheet.generate(spec, track, folder / "out", STAMP)
+    else:
+        with pytest.raises(datasheet.DatasheetError, match="Gm\\(0\\) at code 8, 125 C is 48.00 nS in the model-track"):
+            datasheet.generate(spec, track, folder / "out", STAMP)
+
+
 def test_page_without_commit_line_fails(tmp_path):
     page = tmp_path / "spoilt_gm.md"
     page.write_text("# spoilt_gm\n\nno stamp here\n")
