@@ -21,6 +21,7 @@ VD_PLOT = "spoilt_gm_gm_vd.png"
 CODE_PLOT = "spoilt_gm_gm_code.png"
 README = ROOT / "README.md"
 LIMITS = ROOT / "signoff/spoilt_gm.limits.toml"
+CONFIG = ROOT / "signoff/spoilt_gm.toml"
 SPEC = ROOT / "build/signoff/spoilt_gm/spec"
 TRACK = ROOT / "build/model_track"
 COMMAND = "python3 doc/datasheet.py"
@@ -80,11 +81,15 @@ def read_common_mode(path):
     return re.sub(r" \(cm study in [^)]*\)", "", match.group(0))
 
 
-def read_limits(path):
+def read_toml(path, what):
     try:
-        limits = tomllib.loads(read_text(path, "limits file"))
+        return tomllib.loads(read_text(path, what))
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{shown(path)}: {error}") from None
+
+
+def read_limits(path):
+    limits = read_toml(path, "limits file")
     corners = limits.get("corner", [])
     if not corners or any({"name", "process", "vdd", "temp"} - set(corner) for corner in corners):
         raise DatasheetError(f"{shown(path)}: no corners with name, process, vdd and temp")
@@ -109,6 +114,30 @@ def read_spec_table(path):
     if not rows:
         raise DatasheetError(f"{shown(path)}: the spec table has no rows")
     return rows
+
+
+# the spec table names its rows by their about text only
+def read_row_names(config):
+    settings = read_toml(config, "signoff configuration")
+    included = settings.get("include", [])
+    specs = list(settings.get("spec", []))
+    for name in [included] if isinstance(included, str) else included:
+        specs += read_toml(ROOT / name, "included limits file").get("spec", [])
+    names = {}
+    for spec in specs:
+        if "name" not in spec or "about" not in spec:
+            raise DatasheetError(f"{shown(config)}: a [[spec]] row without name or about")
+        names[spec["about"]] = spec["name"]
+    return names
+
+
+def typical(values, name):
+    found = [value for row, where, value, _ in values if row == name and where.startswith("tt")
+             and "sample" not in where and ("temp=" not in where or "temp=27" in where.split())]
+    if not found:
+        return ""
+    low, high = min(found), max(found)
+    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
 def read_values(path):
@@ -286,11 +315,12 @@ def page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, recor
         "",
         "## Specification",
         "",
-        "Limits, worst figures and the place of the worst figure, as signoff's specification table gives them. "
-        "Stretch rows are printed and gate nothing.",
+        "Limits, worst figures and the place of the worst figure, as signoff's specification table gives them, "
+        "with the name of each row. Typical is the figure at tt and 27 C (or the least and greatest over the "
+        "codes of the row), blank where the row is not run there. Stretch rows are printed and gate nothing.",
         "",
-        TABLE_HEADER,
-        "|---|---|---|---|---|---|---|---|",
+        "| Name | Row | Limit | Typical | Worst | Unit | Where | Least | Greatest | Status |",
+        "|---|---|---|---|---|---|---|---|---|---|",
         *["| " + " | ".join(row) + " |" for row in spec_rows],
         "",
         "## Gm against vd",
@@ -368,8 +398,15 @@ def generate(spec, track_folder, out, stamp):
     pins = read_section_table(README, "### Pins of spoilt_gm")
     common_mode = read_common_mode(README)
     corners, temperatures = read_limits(LIMITS)
-    spec_rows = read_spec_table(Path(spec) / "table.md")
-    read_values(Path(spec) / "values.csv")
+    names = read_row_names(CONFIG)
+    table = read_spec_table(Path(spec) / "table.md")
+    values = read_values(Path(spec) / "values.csv")
+    spec_rows = []
+    for row in table:
+        if row[0] not in names:
+            raise DatasheetError(f"{shown(Path(spec) / 'table.md')}: row '{row[0]}' is no [[spec]] of "
+                                 f"{shown(CONFIG)}")
+        spec_rows.append([names[row[0]], row[0], row[1], typical(values, names[row[0]])] + row[2:])
     tune = read_tune(spec, [temp for temp in temperatures if temp in (-40, 27, 125)])
     records, points = read_track_results(track_folder)
     check_agreement(records, tune)
