@@ -25,8 +25,8 @@ CONFIG = ROOT / "signoff/spoilt_gm.toml"
 SPEC = ROOT / "build/signoff/spoilt_gm/spec"
 TRACK = ROOT / "build/model_track"
 COMMAND = "python3 doc/datasheet.py"
-STAMP = re.compile(r"^The figures come from commit (\S+) \((\d{4}-\d{2}-\d{2})\)(, with uncommitted changes)?\.$",
-                   re.MULTILINE)
+STAMP = re.compile(r"^The page was made at commit (\S+) \((\d{4}-\d{2}-\d{2})\)(, with uncommitted changes)?, "
+                   r"from the runs then in build/\.$", re.MULTILINE)
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 CODES = range(16)
 TUNE_CORNER = "tt"
@@ -380,7 +380,8 @@ def page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, recor
         "",
         "## Runs",
         "",
-        f"The figures come from commit {commit} ({date})" + (", with uncommitted changes" if dirty else "") + ".",
+        f"The page was made at commit {commit} ({date})" + (", with uncommitted changes" if dirty else "")
+        + ", from the runs then in build/.",
         "",
         "| Figures | Run |",
         "|---|---|",

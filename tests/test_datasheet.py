@@ -86,7 +86,7 @@ def test_page_from_known_inputs():
     assert "| 8 | 53.00 | 52.00 | 48.00 |" in text
     assert "| 15 | -40 | 96.65 | 96.65 | -1.30 | +12.0 | 7.60 | 7.50 |" in text
     assert "The largest error is 1.30 % at code 15, -40 C." in text
-    assert "The figures come from commit 0123456789ab (2026-01-02)." in text
+    assert "The page was made at commit 0123456789ab (2026-01-02), from the runs then in build/." in text
     assert datasheet.stamp_from_page(folder / "out/spoilt_gm.md") == STAMP
     for plot in (datasheet.VD_PLOT, datasheet.CODE_PLOT):
         assert (folder / "out" / plot).read_bytes().startswith(b"\x89PNG")
@@ -105,7 +105,7 @@ def test_uncommitted_changes_are_named():
     folder = scratch("dirty")
     spec, track = write_inputs(folder)
     datasheet.generate(spec, track, folder / "out", ("0123456789ab", "2026-01-02", True))
-    assert "commit 0123456789ab (2026-01-02), with uncommitted changes." in (folder / "out/spoilt_gm.md").read_text()
+    assert "commit 0123456789ab (2026-01-02), with uncommitted changes, from the runs" in (folder / "out/spoilt_gm.md").read_text()
     assert datasheet.stamp_from_page(folder / "out/spoilt_gm.md")[2] is True
 
 
