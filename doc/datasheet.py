@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "check"))
 
+import model_fit as fit  # noqa: E402
 import model_track as track  # noqa: E402
 
 PAGE = "spoilt_gm.md"
@@ -274,7 +275,7 @@ def plot_gm_code(path, curves):
 
 # page
 
-def page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, records):
+def page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, records, unit27):
     commit, date, dirty = stamp
     worst = track.largest_error([dict(record, code=code, temp=temp) for (code, temp), record in records.items()])
     lines = [
@@ -305,7 +306,7 @@ def page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, recor
         f"The block is specified for a supply from {min(c['vdd'] for c in corners):g} V to "
         f"{max(c['vdd'] for c in corners):g} V and from {min(temperatures):g} C to {max(temperatures):g} C. "
         f"{common_mode} The outputs must be held at vcm by the load. Every figure is taken with iref sunk by the "
-        "PTAT model of the benches, 0.235 nA at 27 C in proportion to absolute temperature.",
+        f"PTAT model of the benches, {unit27 * 1e9:g} nA at 27 C in proportion to absolute temperature.",
         "",
         "| Corner | Process | vdd (V) | T (C) |",
         "|---|---|---|---|",
@@ -411,7 +412,11 @@ def generate(spec, track_folder, out, stamp):
     tune = read_tune(spec, [temp for temp in temperatures if temp in (-40, 27, 125)])
     records, points = read_track_results(track_folder)
     check_agreement(records, tune)
-    text = page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, records)
+    try:
+        unit27 = fit.unit_current_at_27()
+    except fit.FitError as error:
+        raise DatasheetError(str(error)) from None
+    text = page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, records, unit27)
     out.mkdir(parents=True, exist_ok=True)
     plot_gm_vd(out / VD_PLOT, points)
     plot_gm_code(out / CODE_PLOT, tune)
