@@ -42,6 +42,7 @@ include mk/code.mk
 include mk/analysis.mk
 include mk/geometry.mk
 include mk/library.mk
+include mk/views.mk
 
 signoff: layouts netlists benches library-layouts library-netlists $(LIBRARY_BENCHES)
 	@mkdir -p $(LOG_DIR)
