@@ -59,7 +59,8 @@ test: layouts netlists
 clean:
 	rm -rf build
 
-# recipes that draw their subcells again
-$(GDS_DIR)/gm_regulator.gds: $(RECIPE_DIR)/gm_replica.tcl $(RECIPE_DIR)/gm_amp.tcl
-$(GDS_DIR)/spoilt_gm.gds: $(RECIPE_DIR)/gm_core.tcl $(RECIPE_DIR)/gm_regulator.tcl $(RECIPE_DIR)/gm_replica.tcl \
-	$(RECIPE_DIR)/gm_amp.tcl $(RECIPE_DIR)/tune_dac.tcl
+# a recipe depends on the recipes of the subcells it draws with
+# spevra::subcell, and on theirs in turn
+recipe_subcells = $(shell sed -n 's/.*spevra::subcell \([A-Za-z0-9_]*\).*/\1/p' $(RECIPE_DIR)/$(1).tcl 2>/dev/null)
+recipe_depends = $(foreach sub,$(call recipe_subcells,$(1)),$(RECIPE_DIR)/$(sub).tcl $(call recipe_depends,$(sub)))
+$(foreach cell,$(CELLS),$(eval $(GDS_DIR)/$(cell).gds: $(sort $(call recipe_depends,$(cell)))))

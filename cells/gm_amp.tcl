@@ -9,7 +9,8 @@ set reach [expr {$margin + $ring_width / 2.0}]
 set pair_regions {a/b a/b}
 set width [spevra::row_span 6 $pair_regions]
 proc reach_for {gates {regions {}}} {
-    global width reach
+    variable width
+    variable reach
     set offset [expr {($width - [spevra::row_span $gates $regions]) / 2.0}]
     return [list reach [expr {$offset + $reach}]]
 }
@@ -28,22 +29,14 @@ set amp_tail [spevra::row [concat [list name amp_tail device nmos gates {vss vcm
 set amp_load [spevra::pair [concat [list name amp_load device pmos units 2 gate_a d1 drain_a d1 \
     gate_b d1 drain_b out source vdd tie vdd] [reach_for 6 $pair_regions]]]
 
-proc place_rows {cells width base} {
-    global gap
-    set placed {}
-    set y $base
-    foreach cell $cells {
-        lassign [spevra::geometry $cell bbox] x1 y1 x2 y2
-        set y [expr {$y - $y1}]
-        lappend placed [list $cell [expr {($width - [spevra::geometry $cell width]) / 2.0}] $y]
-        set y [expr {$y + $y2 + $gap}]
-    }
-    return [list $placed [expr {$y - $gap}]]
+# rows centred on the widest, n side below and the well above
+proc centred {cell} {
+    variable width
+    return [list $cell [expr {($width - [spevra::geometry $cell width]) / 2.0}]]
 }
-
-lassign [place_rows [list $amp_tail $amp_pair] $width 0] n_rows n_top
-set well_base [expr {$n_top + $margin + $ring_width + $well_gap + 1.0 + $ring_width + $margin}]
-lassign [place_rows [list $amp_load] $width $well_base] p_rows p_top
+lassign [spevra::stack_rows [list [centred $amp_tail] [centred $amp_pair]] 0 $gap] n_rows n_top
+set well_base [spevra::well_base $n_top $margin $ring_width $well_gap]
+lassign [spevra::stack_rows [list [centred $amp_load]] $well_base $gap] p_rows p_top
 
 set n_ring [spevra::ring [list name amp_ring_n kind psub net vss width $ring_width \
     box [list [expr {-$margin}] [expr {-$margin}] [expr {$width + $margin}] [expr {$n_top + $margin}]]]]

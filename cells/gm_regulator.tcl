@@ -1,5 +1,5 @@
-set replica [uplevel #0 [list source cells/gm_replica.tcl]]
-set amp [uplevel #0 [list source cells/gm_amp.tcl]]
+set replica [spevra::subcell gm_replica]
+set amp [spevra::subcell gm_amp]
 
 set margin 1.0
 set ring_width 0.6

@@ -1,6 +1,6 @@
-set core [uplevel #0 [list source cells/gm_core.tcl]]
-set regulator [uplevel #0 [list source cells/gm_regulator.tcl]]
-set dac [uplevel #0 [list source cells/tune_dac.tcl]]
+set core [spevra::subcell gm_core]
+set regulator [spevra::subcell gm_regulator]
+set dac [spevra::subcell tune_dac]
 set well_gap 1.5
 set pitch 1.0
 

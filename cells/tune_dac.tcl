@@ -12,7 +12,8 @@ set reach_left [expr {-$logic_x + $margin + $ring_width / 2.0}]
 set reach_ring [expr {$margin + $ring_width / 2.0}]
 
 proc reach_for {x width right_edge} {
-    global logic_x reach_ring
+    variable logic_x
+    variable reach_ring
     return [list reach [expr {$x - $logic_x + $reach_ring}] \
         reach_right [expr {$right_edge - $x - $width + $reach_ring}]]
 }
@@ -28,7 +29,8 @@ set right_edge [spevra::geometry $mirror width]
 
 # code inverters from long units, and the cascode and its bias
 proc inverter_row {name device tie first second} {
-    global logic_x right_edge
+    variable logic_x
+    variable right_edge
     set supply [expr {$device eq "pmos" ? "vdd" : "vss"}]
     set params [list name $name device $device gates [list $tie code$first code$second $tie] \
         regions [list n$first n$first $supply n$second n$second] sides {bottom top top bottom} \
@@ -43,7 +45,8 @@ set n_high [inverter_row tune_inv_n23 nmos vss 2 3]
 # branch switches, two units in series so that an off branch sees a
 # stack below threshold, in pairs that share their cas region
 proc switch_row {name first second} {
-    global logic_x right_edge
+    variable logic_x
+    variable right_edge
     set regions [list vdd vdd/b$first "" cas "" b$second/vdd vdd]
     set params [list name $name device pmos gates [list vdd n$first n$first n$second n$second vdd] \
         regions $regions sides {bottom top top top top bottom} tracks [list b$first cas b$second] tie vdd]
@@ -69,30 +72,10 @@ set cascode [spevra::row [concat [list name tune_cascode device pmos gates {iref
 
 # placement, bottom up: n-type logic, then in the well the p-type logic
 # beside the cascode, the reference and its bias, and the mirror array
-proc stack_up {levels base} {
-    global gap
-    set placed {}
-    set y $base
-    foreach level $levels {
-        set low 0
-        set high 0
-        foreach {cell x} $level {
-            lassign [spevra::geometry $cell bbox] x1 y1 x2 y2
-            set low [expr {min($low, $y1)}]
-            set high [expr {max($high, $y2)}]
-        }
-        set y [expr {$y - $low}]
-        foreach {cell x} $level {
-            lappend placed [list $cell $x $y]
-        }
-        set y [expr {$y + $high + $gap}]
-    }
-    return [list $placed [expr {$y - $gap}]]
-}
-lassign [stack_up [list [list $n_low $logic_x] [list $n_high $logic_x]] 0] n_rows n_top
-set well_base [expr {$n_top + $margin + $ring_width + $well_gap + 1.0 + $ring_width + $margin}]
-lassign [stack_up [list [list $p_low $logic_x $cascode $cascode_x] [list $p_high $logic_x] \
-    [list $bias $bias_x] [list $switch_low $logic_x] [list $switch_high $logic_x]] $well_base] p_rows p_top
+lassign [spevra::stack_rows [list [list $n_low $logic_x] [list $n_high $logic_x]] 0 $gap] n_rows n_top
+set well_base [spevra::well_base $n_top $margin $ring_width $well_gap]
+lassign [spevra::stack_rows [list [list $p_low $logic_x $cascode $cascode_x] [list $p_high $logic_x] \
+    [list $bias $bias_x] [list $switch_low $logic_x] [list $switch_high $logic_x]] $well_base $gap] p_rows p_top
 lassign [spevra::geometry $mirror bbox] mx1 my1 mx2 my2
 set mirror_y [expr {$p_top + $gap - $my1}]
 set top [expr {$mirror_y + $my2}]

@@ -46,8 +46,7 @@ spevra::generator core {params} {
     }
 
     set n_half [spevra::core_half $name n nmos vss ns 0 $o]
-    set ring_top [expr {[dict get $n_half top] + $margin + $ring_width}]
-    set p_base [expr {$ring_top + $well_gap + 1.0 + $ring_width + $margin}]
+    set p_base [spevra::well_base [dict get $n_half top] $margin $ring_width $well_gap]
     set p_half [spevra::core_half $name p pmos $rail ps $p_base $o]
 
     spevra::new_cell $name

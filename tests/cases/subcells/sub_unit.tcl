@@ -1,0 +1,2 @@
+incr ::subcell_runs
+return [spevra::unit {name sub_unit}]

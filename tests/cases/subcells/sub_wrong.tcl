@@ -1,0 +1,1 @@
+return [spevra::unit {name sub_other}]

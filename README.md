@@ -157,7 +157,9 @@ The generators are Tcl procedures in the namespace spevra, loaded after the kit'
 | spevra::ring | a closed p+ substrate ring, or an n+ ring in its n-well, with contacts and a metal1 strap, around a box or a set of placed cells |
 | spevra::core | the N and P spoilt-source core, or its diode-connected replica |
 | spevra::route, spevra::bridge | metal3 lines across placed rows, and metal3 and metal4 joins between placed cells, drawn into the cell being edited |
+| spevra::subcell | a subcell drawn from its recipe in the folder of the recipe being run, once a session and in a namespace of its own |
+| spevra::stack_rows, spevra::well_base | placement of rows from the bottom up, and the base of an n-well half above a substrate half |
 
 spevra::route and spevra::bridge take positional arguments in place of a dictionary: `spevra::route ROWS NETS ?TAKEN?` (placed rows as {cell x y}, the nets, and the x of lines already drawn) and `spevra::bridge A B Y` (two points {x y} and the height of the metal4 join).
 
-A recipe in cells/ is run by `SPEVRA_RECIPE=cells/NAME.tcl SPEVRA_GDS=build/gds/NAME.gds magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/run.tcl`, which make does. Magic exits with status 0 after an error in a sourced script, so the wrapper catches every error, deletes the GDS and exits 1. It also fails when Magic has not loaded the ihp-sg13g2 technology (naming PDK_ROOT), when the recipe calls exit, and when the recipe returns a cell other than NAME. The LEF it writes opens with a comment line that names the recipe.
+A recipe in cells/ is run by `SPEVRA_RECIPE=cells/NAME.tcl SPEVRA_GDS=build/gds/NAME.gds magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gen/run.tcl`, which make does. Magic exits with status 0 after an error in a sourced script, so the wrapper catches every error, deletes the GDS and exits 1. It also fails when Magic has not loaded the ihp-sg13g2 technology (naming PDK_ROOT), when the recipe calls exit, and when the recipe returns a cell other than NAME. The LEF it writes opens with a comment line that names the recipe. A recipe draws its subcells with `spevra::subcell NAME`, and make reads those calls to learn which recipes each layout depends on.
