@@ -99,9 +99,9 @@ spevra::bridge [spevra::ring_tap $amp_p $amp_x $amp_y top 1.5] \
 # pass ring's top side, above the capacitor's own metal4
 set stack_y [expr {$cc_y + ($ty1 + $ty2) / 2.0}]
 spevra::rect m7 [expr {$stack_x - 1.0}] [expr {$cc_y + $ty1}] [expr {$cc_x + $tx2}] [expr {$cc_y + $ty2}]
-spevra::cmim_via via6 $stack_x $stack_y 1.9
+spevra::cmim_via via6 $stack_x $stack_y $spevra::top_plate_least
 spevra::rect m6 [expr {$stack_x - 1.0}] [expr {$stack_y - 1.0}] [expr {$stack_x + 1.0}] [expr {$stack_y + 1.0}]
-spevra::cmim_via via5 $stack_x $stack_y 0.62
+spevra::cmim_via via5 $stack_x $stack_y $spevra::tie_via
 spevra::rect m5 [expr {$stack_x - 0.5}] [expr {$stack_y - 0.5}] [expr {$stack_x + 0.5}] [expr {$stack_y + 0.5}]
 spevra::via 3 5 $stack_x $stack_y
 spevra::bridge [list $stack_x $stack_y] [spevra::line_end $amp $amp_x $amp_y out top] [expr {$high + 2.0}]

@@ -1,32 +1,3 @@
-namespace eval spevra {
-    # mim rules in um (MIM.a, MIM.f, MIM.g, MIM.c)
-    # the vmim inset follows the kit's cap_cmim_draw
-    variable mim_width 1.14
-    variable mim_area_least 1.3
-    variable mim_area_most 5625.0
-    variable mim_surround 0.6
-    variable mim_contact_inset 0.2
-    variable mim_contact_least 1.14
-
-    # top metals (TM1.b, TV2.c, TM2.a)
-    variable top_space 1.64
-    variable top_plate_least 1.9
-    variable strap_width 2.0
-
-    # dummy tie (TV1.c, TV1.d, magic's vmim to topvia1 space)
-    variable tie_via 0.62
-    variable tie_space 1.12
-    variable tie_reach 0.42
-    variable tie_pad 1.64
-
-    variable trunk_pitch 0.6
-    variable bus_pitch 0.6
-
-    foreach layer {m4 m5 m6 m7 via3 via4 via5 via6 mimcap mimcc} {
-        if {$layer ni $layers} {lappend layers $layer}
-    }
-}
-
 proc spevra::ceil_grid {value} {
     return [format %.3f [expr {ceil($value / $spevra::grid - 1e-6) * $spevra::grid}]]
 }

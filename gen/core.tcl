@@ -1,10 +1,3 @@
-namespace eval spevra {
-    # least spacings (Gat.b, M1.b, Act.b, NW.f1)
-    variable core_gap 0.18
-    variable core_margin 0.21
-    variable core_well_gap 0.62
-}
-
 # spoilt-source core, N and P halves
 # With diode 1, the inputs, outputs and tail gates are one node (vcm).
 spevra::generator core {params} {

@@ -1,9 +1,3 @@
-namespace eval spevra {
-    variable channel_gap 0.35
-    variable channel_pitch 0.6
-    variable row_gap 1.5
-}
-
 # branches dealt out in turn
 proc spevra::interleave {branches} {
     set left {}

@@ -1,7 +1,3 @@
-namespace eval spevra {
-    variable ring_width 0.5
-}
-
 # guard ring around a clear box, given or grown by margin around a set of
 # placed cells
 spevra::generator ring {params} {

@@ -1,8 +1,3 @@
-namespace eval spevra {
-    variable line_width 0.4
-    variable line_pitch 1.2
-}
-
 # landing places of a net in a placed row
 # A net written net:track lands on tracks only, never on gate strips.
 proc spevra::features {placed net} {

@@ -1,17 +1,3 @@
-namespace eval spevra {
-    # row rules, in um
-    variable sd 0.5
-    variable cut 0.16
-    variable cut_inset 0.07
-    variable poly_reach 0.48
-    variable poly_end 0.2
-    variable pc_gap 0.25
-    variable strip_inset 0.06
-    variable pc_inset 0.11
-    variable track 0.3
-    variable island_gap 1.0
-}
-
 # row of hv devices on shared diffusion
 # A region "" is diffusion with no contact (a stack), and "a/b" breaks the
 # diffusion, the left island ending on a and the right starting on b.

@@ -16,6 +16,6 @@ namespace eval spevra {
     variable created {}
 }
 
-foreach part {base row pair ring route stack mirror core bridge cmim floorplan} {
+foreach part {rules base row pair ring route stack mirror core bridge cmim floorplan} {
     source [file join $spevra::here $part.tcl]
 }
