@@ -230,8 +230,8 @@ mid code only. The rows over the tune range (codes 0 and 15), the spread of
 Gm over mismatch and the common-mode bench brought the cases below. The
 figures marked before come from ``make`` on the layout of the first
 sign-off. Those marked after come from ``make`` (``signoff run
-signoff/spoilt_gm.toml``, SIGNOFF PASS) on the present layout, or from the
-command named.
+signoff/spoilt_gm.toml``, SIGNOFF PASS) on the present layout, one column of
+14691 um2, or from the command named.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +253,7 @@ command named.
        held at 73 mV and at 77 mV for 200 ms each, takes Gm at 75 mV again;
        stretch row gm_shape_points prints the difference.
      - Before: code 0 flatness 5.07 % to 8.67 %. After: gm_flatness_codes
-       at most 5.15 % (ff, code 0, 27 C); gm_flatness at most 3.26 %.
+       at most 5.23 % (sf, code 0, 27 C); gm_flatness at most 3.26 %.
        Tolerance: reltol 1e-6 against 1e-7 moved code-0 flatness by
        0.002 points at tt, 27 C (5.136 % against 5.134 %) and by 0.001
        points at ss, -40 C (the dc deck of the build with only the option
@@ -279,8 +279,9 @@ command named.
        carries current into a signal node. The cascode of tune_dac keeps
        one dummy, on vdd.
      - Systematic offset at code 0, 125 C: before 0.84 mV to 1.15 mV, after
-       0.001 mV to 0.002 mV (offset_mv of the dc bench at code 0, 125 C,
-       every corner). offset_sigma 0.935 mV, offset_sigma_codes 0.939 mV.
+       0.022 mV to 0.025 mV (offset_mv of the dc bench at code 0, 125 C,
+       every corner; 0.001 mV to 0.002 mV before the block was packed into
+       one column). offset_sigma 1.06 mV, offset_sigma_codes 1.07 mV.
    * - D
      - At code 0 and 125 C the tune current did not follow the PTAT
        reference, so Gm drifted by 32.9 % to 63.3 % (gm_temperature_codes)
@@ -299,7 +300,7 @@ command named.
        180.6 pA (+14 %, +16 %; 6.7 pA). At 3.3 V before: tt +58 %, ss
        +50 %, sf +65 %, fs +54 %. dac_itune_low at 125 C: before 0.229 nA
        to 0.273 nA, after at most 0.179 nA (PTAT value 0.157 nA). After:
-       gm_temperature_codes at most 7.75 %, gm_line_codes at most 2.11 %,
+       gm_temperature_codes at most 7.75 %, gm_line_codes at most 2.02 %,
        tune_ratio at least 25.4 (was 16.7), tune_dac 79.2 um by 73.5 um
        (was 97.2 um by 74.9 um).
    * - E
@@ -308,11 +309,14 @@ command named.
        units.
      - gm_amp's input pair and mirror load are common-centroid pairs of two
        units a device from the pair generator.
-     - After: 47.7 nS to 56.2 nS, sigma 1.91 nS (3.7 %, was 4.1 %) at mid
-       code; 3.4 % at code 15, 4.2 % at code 0. The amplifier's offset is
-       now about a third of the spread. phase_margin is at least 47.8 deg
-       (ff, code 15, 125 C; was 58.2 deg), still above its 45 deg; startup
-       at most 3.21 ms; supply_current at most 9.88 nA.
+     - After: 48.8 nS to 58.8 nS, sigma 2.01 nS (3.8 %, was 4.1 %) at mid
+       code; 3.6 % at code 15, 4.0 % at code 0. With the block in one
+       column the extracted netlist lists its devices in another order, so
+       each sample draws other mismatch values: on the layout before that,
+       the same design gave 47.7 nS to 56.2 nS and 3.7 %. phase_margin is
+       at least 50.7 deg (ff, code 8, 125 C; was 58.2 deg, and 47.8 deg
+       before the block was packed), above its 45 deg; startup at most
+       3.10 ms; supply_current at most 9.88 nA.
    * - F
      - The input common mode of a filter is not always vcm.
      - The cm bench moves the input common mode 30 mV above and below vcm,

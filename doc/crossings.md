@@ -11,12 +11,12 @@ make layouts netlists benches
 signoff run signoff/spoilt_gm_crossings.toml
 ```
 
-on the layout of the commit that added this page (the layout of the SIGNOFF PASS of signoff/spoilt_gm.toml after the rows over the tune range were met). It ended SIGNOFF PASS: drc, lvs and pex passed for the six cells, and both rows were met at every crossing.
+on the final layout of this release, the block packed into one column of 14691 um2 (the layout of the SIGNOFF PASS of signoff/spoilt_gm.toml whose figures *Design review* quotes). It ended SIGNOFF PASS: drc, lvs and pex passed for the six cells, and both rows were met at every crossing. An earlier run on the layout before the packing gave the same figures within 0.002 points and 0.001 nA.
 
 | Corner | Process | vdd (V) | T (C) | Passives | Gm (nS) | gm_flatness (%) | supply_current (nA) | Offset (mV) |
 |---|---|---|---|---|---|---|---|---|
 | tt | tt | 3.3 | 27 | typical | 52.18 | 2.25 | 7.624 | 0.000 |
-| ss_cold_low | ss | 2.7 | -40 | typical | 52.63 | 3.05 | 5.924 | 0.000 |
+| ss_cold_low | ss | 2.7 | -40 | typical | 52.63 | 3.05 | 5.923 | 0.000 |
 | ff_hot_low | ff | 2.7 | 125 | typical | 48.57 | 2.80 | 9.828 | 0.002 |
 | ss_fast_passives | ss | 3.3 | 27 | res and cap bcs | 51.73 | 2.16 | 7.624 | 0.000 |
 | ff_slow_passives | ff | 3.3 | 27 | res and cap wcs | 52.63 | 2.32 | 7.629 | 0.000 |

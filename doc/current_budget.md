@@ -27,7 +27,7 @@ Figures are at mid code 8 with vd = 0.
 
 | Branch | Plan at tt, 27 C (nA) | tt, 27 C, 3.3 V (nA) | ff, 125 C, 3.6 V (nA) |
 |---|---|---|---|
-| core (pass device) | about 4.0 | 3.9935 | 5.0914 |
+| core (pass device) | about 4.0 | 3.9935 | 5.0913 |
 | replica (Itune) | about 2.0 | 1.9997 | 2.5587 |
 | amp | about 1.0 | 1.3950 | 1.7946 |
 | reference and cascode bias | at most 0.6 | 0.2351 | 0.3119 |
@@ -42,4 +42,4 @@ The dc bench reports a supply_current of 7.624 nA at tt, 27 C and 9.881 nA at ff
 
 ## Runs
 
-Both columns come from the extracted netlist. The bench is listed in signoff/spoilt_gm.toml with stretch rows budget_core, budget_replica, budget_amp, budget_reference and budget_logic at -40, 27 and 125 C, so `make` (`signoff run signoff/spoilt_gm.toml`) measures them at every corner and prints them in build/signoff/spoilt_gm/spec/table.md. The two columns above are its tt, 27 C and ff, 125 C points, from the run of `make` after the tune array's switches were reworked (SIGNOFF PASS). The locked ff corner has vdd at 3.6 V. One point alone is run by `signoff sim signoff/spoilt_gm.toml budget --corner tt` or `--corner ff --at temp=125`.
+Both columns come from the extracted netlist. The bench is listed in signoff/spoilt_gm.toml with stretch rows budget_core, budget_replica, budget_amp, budget_reference and budget_logic at -40, 27 and 125 C, so `make` (`signoff run signoff/spoilt_gm.toml`) measures them at every corner and prints them in build/signoff/spoilt_gm/spec/table.md. The two columns above are its tt, 27 C and ff, 125 C points, from the run of `make` on the block packed into one column (SIGNOFF PASS). The locked ff corner has vdd at 3.6 V. One point alone is run by `signoff sim signoff/spoilt_gm.toml budget --corner tt` or `--corner ff --at temp=125`.
