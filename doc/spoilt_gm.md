@@ -23,7 +23,7 @@ spoilt_gm is a weak-inversion transconductor for slow-signal Gm-C filters in IHP
 
 ## Operating conditions
 
-The block is specified for a supply from 2.7 V to 3.6 V and from -40 C to 125 C. The input common mode must stay within -30 mV and +10 mV of vcm for gm_mid and gm_flatness to hold at tt, 27 C. The outputs must be held at vcm by the load. Every figure is taken with iref sunk by the PTAT model of the benches, 0.235 nA at 27 C in proportion to absolute temperature.
+The block is specified for a supply from 2.7 V to 3.6 V and from -40 C to 125 C. The input common mode must stay within -30 mV and +15 mV of vcm for gm_mid and gm_flatness to hold at tt, 27 C (*Design review*, section Findings after the first sign-off). The outputs must be held at vcm by the load. Every figure is taken with iref sunk by the PTAT model of the benches, 0.235 nA at 27 C in proportion to absolute temperature.
 
 | Corner | Process | vdd (V) | T (C) |
 |---|---|---|---|
@@ -42,25 +42,25 @@ Limits, worst figures and the place of the worst figure, as signoff's specificat
 | Name | Row | Limit | Typical | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | gm_mid | Gm at vd = 0, mid code 8, floating load (i(outp) - i(outn))/2 with both outputs at vcm | at least 40, at most 60 | 52.18 | 52.181 | nS | tt | 52.181 | 52.181 | met |
-| gm_flatness | largest abs(Gm(vd)/Gm(0) - 1) for abs(vd) up to 100 mV, mid code | at most 8 | 2.254 | 3.2638 | % | ff temp=-40 | 2.1669 | 3.2638 | met |
-| gm_flatness_codes | largest abs(Gm(vd)/Gm(0) - 1) for abs(vd) up to 100 mV, at the lowest and highest codes | at most 8 | 0.7967 to 5.136 | 5.1535 | % | ff code=0 temp=27 | 0.70999 | 5.1535 | met |
-| supply_current | current into vdd of the core, the regulator and the tune array at mid code, vd = 0 | at most 15 | 7.624 | 9.8814 | nA | ff temp=125 | 5.9234 | 9.8814 | met |
-| offset_sigma | input offset, the vd at which the floating-load current is zero, over 40 fixed-seed mismatch samples | at most 3 |  | 0.93486 | mV | tt, sigma of 40 samples | 0.93486 | 0.93486 | met |
-| offset_sigma_codes | input offset over 40 fixed-seed mismatch samples, at the lowest and highest codes | at most 3 |  | 0.93882 | mV | tt code=15, sigma of 40 samples | 0.93004 | 0.93882 | met |
-| gm_mid_spread | Gm at vd = 0, mid code 8, in every one of 40 fixed-seed mismatch samples | at least 40, at most 60 |  | 56.231 | nS | tt sample 36 | 47.745 | 56.231 | met |
-| gm_temperature | abs(Gm(T)/Gm(27 C) - 1) at mid code, iref from the PTAT model | at most 12 |  | 8.1048 | % | ss temp=125 | 1.7364 | 8.1048 | met |
-| gm_temperature_codes | abs(Gm(T)/Gm(27 C) - 1) at the lowest and highest codes, iref from the PTAT model | at most 12 |  | 7.7517 | % | ss code=15 temp=125 | 1.291 | 7.7517 | met |
-| gm_line | (largest Gm - least Gm) over vdd from 2.7 V to 3.6 V, as a share of Gm at 3.3 V, mid code | at most 3 | 0.01801 | 0.043291 | % | ff temp=125 | 0.0053638 | 0.043291 | met |
-| gm_line_codes | (largest Gm - least Gm) over vdd from 2.7 V to 3.6 V, as a share of Gm at 3.3 V, at the lowest and highest codes | at most 3 | 0.01244 to 0.05084 | 2.1119 | % | ff code=0 temp=125 | 0.0057563 | 2.1119 | met |
-| startup | time from the start of a 1 ms vdd ramp until rail stays within 1 % of its final value | at most 50 | 2.104 to 2.338 | 3.2089 | ms | ff code=0 temp=125 | 1.8562 | 3.2089 | met |
-| tune_ratio | largest Gm over least Gm across all 16 codes, each code operating | at least 15 | 29.46 | 25.437 |  | ff temp=125 | 25.437 | 29.503 | met (stretch) |
-| phase_margin | phase margin of the rail loop, from its loop gain measured by a probe, at the lowest, mid and highest codes | at least 45 | 50.67 to 51.61 | 47.83 | deg | ff code=15 temp=125 | 47.83 | 104.64 | met (stretch) |
-| cell_area | layout area of the whole block | at most 15000 |  | 30924 | um2 | the bounding box of spoilt_gm | 30924 | 30924 | missed (stretch) |
+| gm_flatness | largest abs(Gm(vd)/Gm(0) - 1) for abs(vd) up to 100 mV, mid code | at most 8 | 2.25 | 3.2632 | % | ff temp=-40 | 2.167 | 3.2632 | met |
+| gm_flatness_codes | largest abs(Gm(vd)/Gm(0) - 1) for abs(vd) up to 100 mV, at the lowest and highest codes | at most 8 | 0.7968 to 5.134 | 5.231 | % | sf code=0 temp=27 | 0.71046 | 5.231 | met |
+| supply_current | current into vdd of the core, the regulator and the tune array at mid code, vd = 0 | at most 15 | 7.624 | 9.881 | nA | ff temp=125 | 5.9233 | 9.881 | met |
+| offset_sigma | input offset, the vd at which the floating-load current is zero, over 40 fixed-seed mismatch samples | at most 3 |  | 1.0622 | mV | tt, sigma of 40 samples | 1.0622 | 1.0622 | met |
+| offset_sigma_codes | input offset over 40 fixed-seed mismatch samples, at the lowest and highest codes | at most 3 |  | 1.0666 | mV | tt code=15, sigma of 40 samples | 1.0568 | 1.0666 | met |
+| gm_mid_spread | Gm at vd = 0, mid code 8, in every one of 40 fixed-seed mismatch samples | at least 40, at most 60 |  | 58.834 | nS | tt sample 7 | 48.817 | 58.834 | met |
+| gm_temperature | abs(Gm(T)/Gm(27 C) - 1) at mid code, iref from the PTAT model | at most 12 |  | 8.1057 | % | ss temp=125 | 1.7362 | 8.1057 | met |
+| gm_temperature_codes | abs(Gm(T)/Gm(27 C) - 1) at the lowest and highest codes, iref from the PTAT model | at most 12 |  | 7.7521 | % | ss code=15 temp=125 | 1.1857 | 7.7521 | met |
+| gm_line | (largest Gm - least Gm) over vdd from 2.7 V to 3.6 V, as a share of Gm at 3.3 V, mid code | at most 3 | 0.01754 | 0.041131 | % | ff temp=125 | 0.0053702 | 0.041131 | met |
+| gm_line_codes | (largest Gm - least Gm) over vdd from 2.7 V to 3.6 V, as a share of Gm at 3.3 V, at the lowest and highest codes | at most 3 | 0.01225 to 0.04693 | 2.0218 | % | ff code=0 temp=125 | 0.0055205 | 2.0218 | met |
+| startup | time from the start of a 1 ms vdd ramp until rail stays within 1 % of its final value | at most 50 | 2.104 to 2.352 | 3.0957 | ms | ff code=0 temp=125 | 1.8565 | 3.0957 | met |
+| tune_ratio | largest Gm over least Gm across all 16 codes, each code operating | at least 15 | 29.46 | 25.495 |  | ff temp=125 | 25.495 | 29.499 | met (stretch) |
+| phase_margin | phase margin of the rail loop, from its loop gain measured by a probe, at the lowest, mid and highest codes | at least 45 | 54.31 to 55.21 | 50.695 | deg | ff code=8 temp=125 | 50.695 | 106.43 | met (stretch) |
+| cell_area | layout area of the whole block | at most 15000 |  | 14691 | um2 | the bounding box of spoilt_gm | 14691 | 14691 | met (stretch) |
 | noise | input-referred noise integrated from 1 Hz to 1 kHz at mid code | at most 70 | 17.39 | 17.659 | uV | ss | 17.136 | 17.659 | met (stretch) |
-| cm2f | common-mode output current at twice the signal frequency over the differential fundamental, vd of 100 mV peak | no limit | 2.595 | 2.5947 | % | tt | 2.4264 | 2.7621 | measured (stretch) |
-| line_step | largest rail excursion after a vdd step from 2.7 V to 3.6 V in 10 us, mid code, with the code pins following vdd and the iref source's capacitance of the pin table | at most 100 | 694.7 | 702.13 | mV | ss | 687.97 | 702.13 | missed (stretch) |
-| gm_common_mode | largest abs(Gm/Gm(vcm) - 1) with the input common mode 30 mV above and below vcm, mid code | no limit | 15.21 | 21.021 | % | tt temp=-40 | 9.8541 | 21.659 | measured (stretch) |
-| cm_transconductance | common-mode output current (i(outp) + i(outn))/2 per volt of input common mode around vcm, mid code | no limit | -73.13 | -73.071 | nS | tt temp=-40 | -73.722 | -67.429 | measured (stretch) |
+| cm2f | common-mode output current at twice the signal frequency over the differential fundamental, vd of 100 mV peak | no limit | 2.595 | 2.5946 | % | tt | 2.4264 | 2.7621 | measured (stretch) |
+| line_step | largest rail excursion after a vdd step from 2.7 V to 3.6 V in 10 us, mid code, with the code pins following vdd and the iref source's capacitance of the pin table | at most 100 | 695.9 | 702.68 | mV | ss | 688.55 | 702.68 | missed (stretch) |
+| gm_common_mode | largest abs(Gm/Gm(vcm) - 1) with the input common mode 30 mV above and below vcm, mid code | no limit | 15.21 | 21.02 | % | tt temp=-40 | 9.8525 | 21.659 | measured (stretch) |
+| cm_transconductance | common-mode output current (i(outp) + i(outn))/2 per volt of input common mode around vcm, mid code | no limit | -73.13 | -73.071 | nS | tt temp=-40 | -73.722 | -67.428 | measured (stretch) |
 | core_gm | Gm of gm_core at vd = 0 with its rail set so that a replica core draws a fixed 4 nA, so Gm follows 1/T | no limit | 52.23 | 67.76 | nS | tt temp=-40 | 37.653 | 68.383 | measured (stretch) |
 | core_flatness | largest abs(Gm(vd)/Gm(0) - 1) of gm_core for abs(vd) up to 100 mV | at most 8 | 2.264 | 3.7457 | % | ff temp=-40 | 2.1808 | 3.7457 | met (stretch) |
 | core_current | current into the rail of gm_core at vd = 0 | no limit | 4 | 4 | nA | tt temp=-40 | 4 | 4 | measured (stretch) |
@@ -69,13 +69,13 @@ Limits, worst figures and the place of the worst figure, as signoff's specificat
 | dac_itune_low | Itune at code 0, iref from the PTAT model | no limit | 0.1186 | 0.092042 | nA | tt temp=-40 | 0.092027 | 0.17946 | measured (stretch) |
 | dac_itune_mid | Itune at mid code 8, iref from the PTAT model | no limit | 1.999 | 1.553 | nA | tt temp=-40 | 1.5528 | 2.5564 | measured (stretch) |
 | dac_itune_high | Itune at code 15, iref from the PTAT model | no limit | 3.644 | 2.8311 | nA | tt temp=-40 | 2.8308 | 4.644 | measured (stretch) |
-| noise_density | input-referred density of vd at 1 kHz, mid code | no limit | 496.8 | 429.82 | nV/rtHz | tt temp=-40 | 425.76 | 614.54 | measured (stretch) |
-| budget_core | current of the pass device, which feeds gm_core at mid code, vd = 0 | no limit |  |  | nA |  |  |  | not measured (stretch) |
-| budget_replica | tune current into the replica at mid code, vd = 0 | no limit |  |  | nA |  |  |  | not measured (stretch) |
-| budget_amp | current of the error amplifier at mid code, vd = 0 | no limit |  |  | nA |  |  |  | not measured (stretch) |
-| budget_reference | reference and cascode bias current of tune_dac at mid code, vd = 0 | no limit |  |  | nA |  |  |  | not measured (stretch) |
-| budget_logic | current of the code inverters at mid code, vd = 0 | no limit |  |  | nA |  |  |  | not measured (stretch) |
-| gm_shape_points | Gm at vd = 75 mV from vd held at 73 mV and 77 mV, less Gm there from the ramp's 9 mV window, as a share of Gm(0) | no limit | -0.08056 to -0.0127 | -0.080561 | % | tt code=0 points=1 | -0.080561 | -0.012705 | measured (stretch) |
+| noise_density | input-referred density of vd at 1 kHz, mid code | no limit | 496.8 | 429.82 | nV/rtHz | tt temp=-40 | 425.76 | 614.55 | measured (stretch) |
+| budget_core | current of the pass device, which feeds gm_core at mid code, vd = 0 | no limit | 3.993 | 3.1028 | nA | tt temp=-40 | 3.1022 | 5.0913 | measured (stretch) |
+| budget_replica | tune current into the replica at mid code, vd = 0 | no limit | 2 | 1.5535 | nA | tt temp=-40 | 1.5532 | 2.5587 | measured (stretch) |
+| budget_amp | current of the error amplifier at mid code, vd = 0 | no limit | 1.395 | 1.0848 | nA | tt temp=-40 | 1.0843 | 1.7946 | measured (stretch) |
+| budget_reference | reference and cascode bias current of tune_dac at mid code, vd = 0 | no limit | 0.2351 | 0.18268 | nA | tt temp=-40 | 0.18265 | 0.31189 | measured (stretch) |
+| budget_logic | current of the code inverters at mid code, vd = 0 | no limit | 0.0007072 | 0.00027498 | nA | tt temp=-40 | 0.00018339 | 0.12466 | measured (stretch) |
+| gm_shape_points | Gm at vd = 75 mV from vd held at 73 mV and 77 mV, less Gm there from the ramp's 9 mV window, as a share of Gm(0) | no limit | -0.04073 to -0.01411 | -0.014114 | % | tt code=0 points=1 | -0.040731 | -0.014114 | measured (stretch) |
 
 ## Gm against vd
 
@@ -91,10 +91,10 @@ Gm at vd = 0 of the extracted block at every code, at tt and -40 C, 27 C, 125 C,
 
 | Code | Gm at -40 C (nS) | Gm at 27 C (nS) | Gm at 125 C (nS) |
 |---|---|---|---|
-| 0 | 3.23 | 3.15 | 3.26 |
+| 0 | 3.23 | 3.15 | 3.25 |
 | 1 | 9.64 | 9.42 | 9.04 |
 | 2 | 16.01 | 15.66 | 14.69 |
-| 3 | 22.32 | 21.85 | 20.45 |
+| 3 | 22.32 | 21.86 | 20.45 |
 | 4 | 28.58 | 28.01 | 25.93 |
 | 5 | 34.79 | 34.12 | 31.62 |
 | 6 | 40.94 | 40.18 | 37.17 |
@@ -106,7 +106,7 @@ Gm at vd = 0 of the extracted block at every code, at tt and -40 C, 27 C, 125 C,
 | 12 | 76.85 | 75.67 | 69.72 |
 | 13 | 82.68 | 81.44 | 75.13 |
 | 14 | 88.46 | 87.17 | 80.41 |
-| 15 | 94.19 | 92.86 | 85.76 |
+| 15 | 94.19 | 92.86 | 85.75 |
 
 ## Behavioural model
 
@@ -118,21 +118,21 @@ The model is held to the extracted block by `make model-track` at tt and 3.3 V, 
 
 | Code | T (C) | Gm(0) transistor (nS) | Gm(0) model (nS) | Largest error (%) | At vd (mV) | Supply transistor (nA) | Supply model (nA) |
 |---|---|---|---|---|---|---|---|
-| 0 | -40 | 3.23 | 3.23 | +0.51 | -144.9 | 0.52 | 0.52 |
-| 0 | 27 | 3.15 | 3.16 | +0.58 | +145.5 | 0.67 | 0.67 |
-| 0 | 125 | 3.26 | 3.27 | -0.86 | +139.5 | 0.98 | 0.96 |
-| 8 | -40 | 53.11 | 52.88 | +0.93 | +84.0 | 5.92 | 5.90 |
+| 0 | -40 | 3.23 | 3.23 | +0.58 | -144.9 | 0.52 | 0.52 |
+| 0 | 27 | 3.15 | 3.16 | +0.51 | +98.1 | 0.67 | 0.67 |
+| 0 | 125 | 3.25 | 3.27 | -0.68 | -137.4 | 0.97 | 0.96 |
+| 8 | -40 | 53.11 | 52.88 | +0.93 | +83.4 | 5.92 | 5.90 |
 | 8 | 27 | 52.18 | 52.15 | +0.90 | -145.5 | 7.62 | 7.59 |
-| 8 | 125 | 48.05 | 48.36 | +0.65 | +0.3 | 9.79 | 10.15 |
+| 8 | 125 | 48.05 | 48.36 | +0.65 | -0.3 | 9.79 | 10.15 |
 | 15 | -40 | 94.19 | 93.15 | -1.18 | +145.5 | 10.65 | 10.60 |
-| 15 | 27 | 92.86 | 92.61 | -0.28 | -0.3 | 13.71 | 13.65 |
-| 15 | 125 | 85.76 | 86.39 | -0.77 | -140.7 | 17.63 | 18.18 |
+| 15 | 27 | 92.86 | 92.61 | -0.28 | +0.3 | 13.71 | 13.65 |
+| 15 | 125 | 85.76 | 86.39 | -0.77 | -138.9 | 17.63 | 18.18 |
 
 The largest error is 1.18 % at code 15, -40 C. The supply current is reported and not held to a tolerance. The transistor Gm(0) of these runs agrees with the tune bench's within 1 % at every code and temperature that both run, which the generator checks.
 
 ## Runs
 
-The page was made at commit f6d61ec3eef8 (2026-12-23), from the runs then in build/.
+The page was made at commit 3168af7cbb3b (2026-12-23), from the runs then in build/.
 
 | Figures | Run |
 |---|---|
