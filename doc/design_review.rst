@@ -323,7 +323,7 @@ signoff/spoilt_gm.toml``, SIGNOFF PASS) on the present layout, one column of
        outputs at vcm. The tail gates stay on vcm while the pair gates
        move, so the N half gains current and the P half loses it.
      - gm_common_mode 9.9 % to 21.7 %, cm_transconductance -67.4 nS to
-       -73.7 nS. By hand from the law, each half's current moves by
+       -73.7 nS. Worked from the law, each half's current moves by
        IT0 r/((r + 2) n UT), 79.5 nS for the N half and 69.5 nS for the P
        half at 4 nA, tt, 27 C, so (i(outp) + i(outn))/2 moves by
        -74.5 nS per volt; the bench gives -73.1 nS there (2 % apart).

@@ -30,6 +30,6 @@ must_equal "first level shares one y" [lindex $placed 0 2] [lindex $placed 1 2]
 must_equal "second level above the higher cell" [expr {abs([lindex $placed 2 2] - $second) < 1e-9}] 1
 must_equal "top of the last level" [expr {abs($top - ($second + max(0, $ly2))) < 1e-9}] 1
 must_equal "order of levels matters" [expr {[lindex $placed 2 2] > [lindex $placed 0 2]}] 1
-must_equal "well base by hand" [spevra::well_base 10.0 1.0 0.6 3.0] 17.2
+must_equal "well base from its terms" [spevra::well_base 10.0 1.0 0.6 3.0] 17.2
 
 finish

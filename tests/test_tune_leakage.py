@@ -75,7 +75,7 @@ def test_code_0_at_27_c_is_the_half_unit_by_hand():
                                cwd=ROOT, capture_output=True, text=True)
     assert extracted.returncode == 0 and EXTRACTED.is_file(), extracted.stdout[-800:]
     figures, moved = tune_leakage.measure(EXTRACTED, "tt", 27, 3.3)
-    print(f"tt, 27 C, code 0: itune {figures['as drawn']:.2f} pA against 117.5 pA by hand, {moved} switch gates")
+    print(f"tt, 27 C, code 0: itune {figures['as drawn']:.2f} pA against 117.5 pA from half the unit current, {moved} switch gates")
     assert moved == 8
     assert figures["as drawn"] == pytest.approx(117.5, rel=0.03)
     assert figures["switch gates lifted"] == pytest.approx(figures["as drawn"], rel=0.01)
