@@ -94,15 +94,14 @@ spevra::generator pair {params} {
         set regions [spevra::pair_regions $row_pattern $source $drain_a $drain_b]
         lappend cells [spevra::row [spevra::pair_row $o $row_pattern $regions ${name}_row$r 0]]
     }
-    spevra::new_cell $name
-    set placed {}
-    set y 0.0
+    set levels {}
     foreach cell $cells {
-        lassign [spevra::geometry $cell bbox] x1 y1 x2 y2
-        set y [expr {$y - $y1}]
-        spevra::place $cell 0 $y
-        lappend placed [list $cell 0 $y]
-        set y [expr {$y + $y2 + $spevra::row_gap}]
+        lappend levels [list $cell 0]
+    }
+    lassign [spevra::stack_rows $levels 0.0 $spevra::row_gap] placed top
+    spevra::new_cell $name
+    foreach cell $placed {
+        spevra::place {*}$cell
     }
     lassign [spevra::route $placed [list [dict get $o gate_a] [dict get $o gate_b] \
         $drain_a:track $drain_b:track $source:track]] ports
@@ -114,7 +113,7 @@ spevra::generator pair {params} {
     set spevra::geometry($name) [dict create rows $placed ports $ports \
         width [spevra::geometry [lindex $cells 0] width] \
         bbox [list 0 [lindex [spevra::geometry [lindex $cells 0] bbox] 1] \
-            [spevra::geometry [lindex $cells 0] width] [expr {$y - $spevra::row_gap}]]]
+            [spevra::geometry [lindex $cells 0] width] $top]]
     return $name
 }
 

@@ -1,13 +1,4 @@
-# a ring round a box given in um, with one nmos unit inside it
-set unit [spevra::unit {name ring_psub_box_unit device nmos gate g source s drain d labels 0}]
-set ring [spevra::ring {name ring_psub_box_ring kind psub net vss box {-1.5 -1.5 12.5 4.0} labels 0}]
+source [file join [file dirname [info script]] frame.tcl]
 
-spevra::new_cell ring_psub_box
-spevra::place $unit 0 0
-spevra::place $ring 0 0
-lassign [spevra::route [list [list $unit 0 0]] {g s:track d:track}] ports
-dict for {port line} $ports {
-    spevra::line_pin $port $line
-}
-spevra::ring_pins [list $ring] {vss}
-return ring_psub_box
+# a ring round a box given in um, with one nmos unit inside it
+return [library_ring_box ring_psub_box nmos psub vss]
