@@ -5,6 +5,7 @@ set well_gap 3.0
 set logic_x -18.0
 set bias_x -2.5
 set cascode_x 40.0
+set pin_x 33.0
 set cascode_w 1.3
 set cascode_l 1.6
 
@@ -19,9 +20,10 @@ proc reach_for {x width right_edge} {
 }
 
 # mirror array: each branch's units join on its own inner net, and one
-# switch stack for each branch joins that net to cas, so that an off branch
-# leaks through four switches in place of fifteen; the half-unit branch, a
-# stack of two units, is always on and goes straight to cas
+# cascode and one switch for each branch join that net to rrep, so that an
+# off branch leaks through four switches in place of fifteen; the half-unit
+# branch, a stack of two units, is always on and goes through its own
+# cascode from cas
 set mirror [spevra::mirror [list name tune_mirror device pmos weights {1 2 4 8} reference 0 \
     depth 1 rows 8 gate gref source vdd drains {b0 b1 b2 b3} \
     extra {{cas 1 2 ""}} reach $reach_left reach_right $reach_ring route 0 labels 0]]
@@ -42,37 +44,50 @@ set p_high [inverter_row tune_inv_p23 pmos vdd 2 3]
 set n_low [inverter_row tune_inv_n01 nmos vss 0 1]
 set n_high [inverter_row tune_inv_n23 nmos vss 2 3]
 
-# branch switches, two units in series so that an off branch sees a
-# stack below threshold, in pairs that share their cas region
+# each branch's cascode, gate on vbc, and below it the branch's switch, in
+# pairs whose switches share their rrep region; the switch's channel sits at
+# rrep, so a vdd step moves no charge through the gate of an on switch, and
+# the two cascode gates share one strip under the switches
 proc switch_row {name first second} {
     variable logic_x
     variable right_edge
-    set regions [list vdd vdd/b$first "" cas "" b$second/vdd vdd]
-    set params [list name $name device pmos gates [list vdd n$first n$first n$second n$second vdd] \
-        regions $regions sides {bottom top top top top bottom} tracks [list b$first cas b$second] tie vdd]
+    set regions [list vdd vdd/b$first "" rrep "" b$second/vdd vdd]
+    set params [list name $name device pmos gates [list vdd vbc n$first n$second vbc vdd] \
+        regions $regions sides {bottom bottom top top bottom bottom} tracks [list rrep b$first b$second] tie vdd]
     return [spevra::row [concat $params [reach_for $logic_x [spevra::row_span 6 $regions] $right_edge]]]
 }
 set switch_low [switch_row tune_switch01 0 1]
 set switch_high [switch_row tune_switch23 2 3]
 
-# the reference unit and its always-on switch share one row with the
-# cascode bias stack, so that gref and iref each hold one p+ region and
-# little junction leakage is taken from the reference current
-set bias [spevra::row [concat [list name tune_bias device pmos gates {vdd gref vss iref iref} \
-    regions {vdd vdd "" gref "" iref} sides {bottom bottom top top top} tracks {vdd gref iref} tie vdd] \
+# the reference unit and its cascode share one row with the cascode bias
+# stack, so that gref and vbc each hold one p+ region and little junction
+# leakage is taken from the reference current; the reference's cascode has
+# its gate on vbc like the branch cascodes, not on vss, so that its channel
+# follows vdd
+set bias [spevra::row [concat [list name tune_bias device pmos gates {vdd gref vbc vbc vbc} \
+    regions {vdd vdd "" gref "" vbc} sides {bottom bottom top top top} tracks {vdd gref vbc} tie vdd] \
     [reach_for $bias_x [spevra::row_span 5] $right_edge]]]
 # the cascode's one dummy stands apart on vdd, so that no p+ region but the
 # cascode's own drain lies on rrep; a dummy on the cas end would need a
 # strap to the ring across the inverter row beside it
 set cascode_regions {cas rrep/vdd vdd}
 set cascode_width [spevra::row_span 2 $cascode_regions $cascode_l]
-set cascode [spevra::row [concat [list name tune_cascode device pmos gates {iref vdd} \
+set cascode [spevra::row [concat [list name tune_cascode device pmos gates {vbc vdd} \
     regions $cascode_regions sides {top bottom} tracks {cas rrep} tie vdd \
     w $cascode_w l $cascode_l] [reach_for $cascode_x $cascode_width $right_edge]]]
 
-# placement, bottom up: n-type logic, then in the well the p-type logic
-# beside the cascode, the reference and its bias, and the mirror array
-lassign [spevra::stack_rows [list [list $n_low $logic_x] [list $n_high $logic_x]] 0 $gap] n_rows n_top
+# the pin's device: an NMOS from vbc to iref with its gate on rrep, so that
+# the iref pin sits one NMOS gate voltage below rrep, referred to vss; a vdd
+# step then moves no charge through the reference from the pin's capacitance
+set pin_regions {iref vbc/vss vss}
+set pin_row [spevra::row [concat [list name tune_pin device nmos gates {rrep vss} \
+    regions $pin_regions sides {top bottom} tracks {iref vbc} tie vss] \
+    [reach_for $pin_x [spevra::row_span 2 $pin_regions] $right_edge]]]
+
+# placement, bottom up: n-type logic beside the pin's device, then in the
+# well the p-type logic beside the cascode, the reference and its bias, and
+# the mirror array
+lassign [spevra::stack_rows [list [list $n_low $logic_x] [list $n_high $logic_x $pin_row $pin_x]] 0 $gap] n_rows n_top
 set well_base [spevra::well_base $n_top $margin $ring_width $well_gap]
 lassign [spevra::stack_rows [list [list $p_low $logic_x $cascode $cascode_x] [list $p_high $logic_x] \
     [list $bias $bias_x] [list $switch_low $logic_x] [list $switch_high $logic_x]] $well_base $gap] p_rows p_top
@@ -111,7 +126,22 @@ dict for {net x} [spevra::geometry $mirror switch_lines] {
 }
 set taken [spevra::geometry $mirror taken]
 
-lassign [spevra::route $rows {code0 code1 code2 code3 n0 n1 n2 n3 b0 b1 b2 b3 gref iref vss cas:track rrep:track vdd:track} $taken] ports taken
+# vbc takes two lines, one from the pin's device by the cascode's gate to the
+# bias row and one from the bias row to the cascode strips of the switch
+# rows, which share no span with the cascode's gate; vss joins the logic
+# rows, whose dummy strips reach the ring, apart from the pin's device
+set placed_of {}
+foreach placed $rows {dict set placed_of [lindex $placed 0] $placed}
+proc rows_of {names} {
+    variable placed_of
+    return [lmap name $names {dict get $placed_of $name}]
+}
+lassign [spevra::route [rows_of {tune_pin tune_cascode tune_bias}] {vbc} $taken] pin_ports taken
+lassign [spevra::route $rows {rrep iref} $taken] rrep_ports taken
+lassign [spevra::route [rows_of {tune_bias tune_switch01 tune_switch23}] {vbc} $taken] switch_ports taken
+set logic_rows [lsearch -all -inline -not -index 0 $rows tune_pin]
+lassign [spevra::route $logic_rows {code0 code1 code2 code3 n0 n1 n2 n3 b0 b1 b2 b3 gref vss cas:track vdd:track} $taken] ports taken
+set ports [dict merge $ports $rrep_ports [dict create vbc [dict get $pin_ports vbc]]]
 
 # ports
 foreach net {code0 code1 code2 code3 iref rrep} {

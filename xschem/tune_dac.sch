@@ -35,6 +35,7 @@ N 660 -60 660 -30 {lab=n2}
 N 860 -90 860 -60 {lab=n3}
 N 860 -60 860 -30 {lab=n3}
 T {cascode bias} -250 -640 0 0 0.3 0.3 {}
+T {pin device} -250 -240 0 0 0.3 0.3 {}
 T {reference} -30 -640 0 0 0.3 0.3 {}
 T {binary branches} 180 -640 0 0 0.3 0.3 {}
 T {half unit} 1000 -760 0 0 0.3 0.3 {}
@@ -56,7 +57,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -220 -560 0 0 {name=p9 lab=iref}
+C {lab_pin.sym} -220 -560 0 0 {name=p9 lab=vbc}
 C {lab_pin.sym} -180 -560 0 1 {name=p10 lab=vdd}
 C {lab_pin.sym} -180 -590 0 1 {name=p11 lab=gref}
 C {lab_pin.sym} -180 -500 0 1 {name=p12 lab=cbm}
@@ -68,9 +69,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -220 -440 0 0 {name=p13 lab=iref}
+C {lab_pin.sym} -220 -440 0 0 {name=p13 lab=vbc}
 C {lab_pin.sym} -180 -440 0 1 {name=p14 lab=vdd}
-C {lab_pin.sym} -180 -410 0 1 {name=p15 lab=iref}
+C {lab_pin.sym} -180 -410 0 1 {name=p15 lab=vbc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -560 0 0 {name=MR
 l=10u
 w=2u
@@ -106,7 +107,7 @@ C {lab_pin.sym} 220 -560 0 0 {name=p23 lab=gref}
 C {lab_pin.sym} 260 -560 0 1 {name=p24 lab=vdd}
 C {lab_pin.sym} 260 -590 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} 260 -500 0 1 {name=p26 lab=b0}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 -440 0 0 {name=MS0
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -440 0 0 {name=MC0
 l=10u
 w=2u
 ng=1
@@ -114,7 +115,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -440 0 0 {name=p27 lab=n0}
+C {lab_pin.sym} 220 -440 0 0 {name=p27 lab=vbc}
 C {lab_pin.sym} 260 -440 0 1 {name=p28 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -560 0 0 {name=MU1[1:0]
 l=10u
@@ -128,7 +129,7 @@ C {lab_pin.sym} 420 -560 0 0 {name=p29 lab=gref}
 C {lab_pin.sym} 460 -560 0 1 {name=p30 lab=vdd}
 C {lab_pin.sym} 460 -590 0 1 {name=p31 lab=vdd}
 C {lab_pin.sym} 460 -500 0 1 {name=p32 lab=b1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 -440 0 0 {name=MS1
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -440 0 0 {name=MC1
 l=10u
 w=2u
 ng=1
@@ -136,7 +137,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -440 0 0 {name=p33 lab=n1}
+C {lab_pin.sym} 420 -440 0 0 {name=p33 lab=vbc}
 C {lab_pin.sym} 460 -440 0 1 {name=p34 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -560 0 0 {name=MU2[3:0]
 l=10u
@@ -150,7 +151,7 @@ C {lab_pin.sym} 620 -560 0 0 {name=p35 lab=gref}
 C {lab_pin.sym} 660 -560 0 1 {name=p36 lab=vdd}
 C {lab_pin.sym} 660 -590 0 1 {name=p37 lab=vdd}
 C {lab_pin.sym} 660 -500 0 1 {name=p38 lab=b2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -440 0 0 {name=MS2
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -440 0 0 {name=MC2
 l=10u
 w=2u
 ng=1
@@ -158,7 +159,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -440 0 0 {name=p39 lab=n2}
+C {lab_pin.sym} 620 -440 0 0 {name=p39 lab=vbc}
 C {lab_pin.sym} 660 -440 0 1 {name=p40 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -560 0 0 {name=MU3[7:0]
 l=10u
@@ -172,7 +173,7 @@ C {lab_pin.sym} 820 -560 0 0 {name=p41 lab=gref}
 C {lab_pin.sym} 860 -560 0 1 {name=p42 lab=vdd}
 C {lab_pin.sym} 860 -590 0 1 {name=p43 lab=vdd}
 C {lab_pin.sym} 860 -500 0 1 {name=p44 lab=b3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 -440 0 0 {name=MS3
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -440 0 0 {name=MC3
 l=10u
 w=2u
 ng=1
@@ -180,7 +181,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -440 0 0 {name=p45 lab=n3}
+C {lab_pin.sym} 820 -440 0 0 {name=p45 lab=vbc}
 C {lab_pin.sym} 860 -440 0 1 {name=p46 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -680 0 0 {name=MUH1
 l=10u
@@ -214,7 +215,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -300 0 0 {name=p57 lab=iref}
+C {lab_pin.sym} 1220 -300 0 0 {name=p57 lab=vbc}
 C {lab_pin.sym} 1260 -300 0 1 {name=p58 lab=vdd}
 C {lab_pin.sym} 1260 -270 0 1 {name=p59 lab=rrep}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -120 0 0 {name=MPI0
@@ -417,8 +418,8 @@ C {lab_pin.sym} 1540 160 0 0 {name=p136 lab=vss}
 C {lab_pin.sym} 1580 160 0 1 {name=p137 lab=vss}
 C {lab_pin.sym} 1580 130 0 1 {name=p138 lab=n3}
 C {lab_pin.sym} 1580 190 0 1 {name=p139 lab=n3}
-C {lab_pin.sym} -20 -440 0 0 {name=p200 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 -360 0 0 {name=MS0B
+C {lab_pin.sym} -20 -440 0 0 {name=p200 lab=vbc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -360 0 0 {name=MS0
 l=10u
 w=2u
 ng=1
@@ -427,10 +428,10 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 260 -390 0 1 {name=p300 lab=s0}
-C {lab_pin.sym} 260 -330 0 1 {name=p301 lab=cas}
+C {lab_pin.sym} 260 -330 0 1 {name=p301 lab=rrep}
 C {lab_pin.sym} 220 -360 0 0 {name=p302 lab=n0}
 C {lab_pin.sym} 260 -360 0 1 {name=p303 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 -360 0 0 {name=MS1B
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -360 0 0 {name=MS1
 l=10u
 w=2u
 ng=1
@@ -439,10 +440,10 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 460 -390 0 1 {name=p304 lab=s1}
-C {lab_pin.sym} 460 -330 0 1 {name=p305 lab=cas}
+C {lab_pin.sym} 460 -330 0 1 {name=p305 lab=rrep}
 C {lab_pin.sym} 420 -360 0 0 {name=p306 lab=n1}
 C {lab_pin.sym} 460 -360 0 1 {name=p307 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -360 0 0 {name=MS2B
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -360 0 0 {name=MS2
 l=10u
 w=2u
 ng=1
@@ -451,10 +452,10 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 660 -390 0 1 {name=p308 lab=s2}
-C {lab_pin.sym} 660 -330 0 1 {name=p309 lab=cas}
+C {lab_pin.sym} 660 -330 0 1 {name=p309 lab=rrep}
 C {lab_pin.sym} 620 -360 0 0 {name=p310 lab=n2}
 C {lab_pin.sym} 660 -360 0 1 {name=p311 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 -360 0 0 {name=MS3B
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -360 0 0 {name=MS3
 l=10u
 w=2u
 ng=1
@@ -463,6 +464,30 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 860 -390 0 1 {name=p312 lab=s3}
-C {lab_pin.sym} 860 -330 0 1 {name=p313 lab=cas}
+C {lab_pin.sym} 860 -330 0 1 {name=p313 lab=rrep}
 C {lab_pin.sym} 820 -360 0 0 {name=p314 lab=n3}
 C {lab_pin.sym} 860 -360 0 1 {name=p315 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -160 0 0 {name=MNP
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -220 -160 0 0 {name=p400 lab=rrep}
+C {lab_pin.sym} -180 -160 0 1 {name=p401 lab=vss}
+C {lab_pin.sym} -180 -190 0 1 {name=p402 lab=vbc}
+C {lab_pin.sym} -180 -130 0 1 {name=p403 lab=iref}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 0 0 0 {name=MDNP
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 0 0 0 {name=p404 lab=vss}
+C {lab_pin.sym} 1720 0 0 1 {name=p405 lab=vss}
+C {lab_pin.sym} 1720 -30 0 1 {name=p406 lab=vss}
+C {lab_pin.sym} 1720 30 0 1 {name=p407 lab=vss}
