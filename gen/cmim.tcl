@@ -145,7 +145,9 @@ proc spevra::cmim_inset {size} {
 }
 
 # trunks and buses below the array
-proc spevra::cmim_buses {nets highest trunks pitch_x channel} {
+# A bus on metal4 joins its trunks without vias, so it can serve one net
+# only; it leaves metal3 free for the lines of the cell under the array.
+proc spevra::cmim_buses {nets highest trunks pitch_x channel {bus_layer m3}} {
     set bus_end {}
     foreach net $nets {
         lappend bus_end 0.3
@@ -156,14 +158,16 @@ proc spevra::cmim_buses {nets highest trunks pitch_x channel} {
         set trunk_x [expr {$x - $spevra::trunk_pitch * (1 + [lsearch [lindex $trunks $c] $branch])}]
         set y [spevra::snap [expr {-0.8 - $branch * $spevra::bus_pitch}]]
         spevra::rect m4 [expr {$trunk_x - 0.15}] [expr {$y - 0.15}] [expr {$trunk_x + 0.15}] [expr {$tap_y + 0.15}]
-        spevra::cmim_via via3 $trunk_x $y 0.2
+        if {$bus_layer eq "m3"} {
+            spevra::cmim_via via3 $trunk_x $y 0.2
+        }
         lset bus_end $branch [expr {max([lindex $bus_end $branch], $trunk_x + 0.15)}]
     }
     set ports {}
     foreach net $nets end $bus_end branch [lsearch -all $nets *] {
         set y [spevra::snap [expr {-0.8 - $branch * $spevra::bus_pitch}]]
-        spevra::rect m3 0 [expr {$y - 0.15}] $end [expr {$y + 0.15}]
-        dict set ports $net [list m3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]]
+        spevra::rect $bus_layer 0 [expr {$y - 0.15}] $end [expr {$y + 0.15}]
+        dict set ports $net [list $bus_layer 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]]
     }
     return $ports
 }
@@ -190,6 +194,7 @@ proc spevra::cmim_straps {rows pitch_y offset width} {
 spevra::generator cmim {params} {
     set defaults {
         kit ihp-sg13g2 name "" unit 10 weights {1 1 2 4} dummies 1 top t bottoms {} tie "" labels 1
+        bus m3
     }
     set o [spevra::options cmim $defaults $params]
     set name [dict get $o name]
@@ -225,6 +230,14 @@ spevra::generator cmim {params} {
     set tie [expr {[dict get $o tie] eq "" ? $top : [dict get $o tie]}]
     if {$tie in $bottoms} {
         spevra::fail cmim "argument tie: '$tie' is a bottom net"
+    }
+    set bus [dict get $o bus]
+    if {$bus ni {m3 m4}} {
+        spevra::fail cmim "argument bus: '$bus' is neither m3 nor m4"
+    }
+    set bus_nets [expr {[llength $bottoms] + ($tie ne $top)}]
+    if {$bus eq "m4" && $bus_nets != 1} {
+        spevra::fail cmim "argument bus: a metal4 bus serves one net, not $bus_nets"
     }
 
     # placement
@@ -327,7 +340,7 @@ spevra::generator cmim {params} {
         }
     }
 
-    set ports [spevra::cmim_buses $nets $highest $trunks $pitch_x $channel]
+    set ports [spevra::cmim_buses $nets $highest $trunks $pitch_x $channel $bus]
     lassign [spevra::cmim_straps $rows $pitch_y [expr {$m + $size / 2.0}] $width] first last
     set half [expr {$spevra::strap_width / 2.0}]
     dict set ports $top [list m7 [expr {-$spevra::strap_width}] [expr {$first - $half}] 0 [expr {$first + $half}]]

@@ -80,3 +80,11 @@ foreach branch {0 1 2 3} {
 set cell [spevra::cmim {name tied_cmim unit 10 weights {1 1 2 4} tie vss}]
 must_equal "tie port" [lsort [dict keys [spevra::geometry $cell ports]]] {b0 b1 b2 b3 t vss}
 must_equal "tie trunks in the ring columns" [lindex [spevra::geometry $cell trunks] 0] 4
+
+# a metal4 bus serves one bottom net and leaves metal3 free; two nets or a
+# tie bus beside one bottom net must fail, as must a layer it does not know
+set cell [spevra::cmim {name m4_cmim unit 10 weights {2} dummies 0 top t bottoms {vdd} bus m4}]
+must_equal "metal4 bus port" [lindex [spevra::geometry $cell {ports vdd}] 0] m4
+must_fail "metal4 bus for two nets" {spevra::cmim {name m4two_cmim weights {1 1} bus m4}} "*argument bus: a metal4 bus serves one net, not 2*"
+must_fail "metal4 bus beside a tie bus" {spevra::cmim {name m4tie_cmim weights {1} bottoms {a} tie vss bus m4}} "*argument bus: a metal4 bus serves one net, not 2*"
+must_fail "bus on metal2" {spevra::cmim {name m2_cmim weights {1} bus m2}} "*argument bus: 'm2' is neither m3 nor m4*"

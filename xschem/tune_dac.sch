@@ -35,7 +35,8 @@ N 660 -60 660 -30 {lab=n2}
 N 860 -90 860 -60 {lab=n3}
 N 860 -60 860 -30 {lab=n3}
 T {cascode bias} -250 -640 0 0 0.3 0.3 {}
-T {pin device} -250 -240 0 0 0.3 0.3 {}
+T {pin device and start-up} -250 -240 0 0 0.3 0.3 {}
+T {gref capacitor} 1400 -760 0 0 0.3 0.3 {}
 T {reference} -30 -640 0 0 0.3 0.3 {}
 T {binary branches} 180 -640 0 0 0.3 0.3 {}
 T {half unit} 1000 -760 0 0 0.3 0.3 {}
@@ -479,7 +480,7 @@ C {lab_pin.sym} -220 -160 0 0 {name=p400 lab=rrep}
 C {lab_pin.sym} -180 -160 0 1 {name=p401 lab=vss}
 C {lab_pin.sym} -180 -190 0 1 {name=p402 lab=vbc}
 C {lab_pin.sym} -180 -130 0 1 {name=p403 lab=iref}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 0 0 0 {name=MDNP
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -40 0 0 {name=MST
 l=10u
 w=2u
 ng=1
@@ -487,7 +488,40 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1680 0 0 0 {name=p404 lab=vss}
-C {lab_pin.sym} 1720 0 0 1 {name=p405 lab=vss}
-C {lab_pin.sym} 1720 -30 0 1 {name=p406 lab=vss}
-C {lab_pin.sym} 1720 30 0 1 {name=p407 lab=vss}
+C {lab_pin.sym} -220 -40 0 0 {name=p410 lab=start}
+C {lab_pin.sym} -180 -40 0 1 {name=p411 lab=vss}
+C {lab_pin.sym} -180 -70 0 1 {name=p412 lab=vbc}
+C {lab_pin.sym} -180 -10 0 1 {name=p413 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 80 0 0 {name=MSK
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -220 80 0 0 {name=p414 lab=rrep}
+C {lab_pin.sym} -180 80 0 1 {name=p415 lab=vss}
+C {lab_pin.sym} -180 50 0 1 {name=p416 lab=start}
+C {lab_pin.sym} -180 110 0 1 {name=p417 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 200 0 0 {name=MSC
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -220 200 0 0 {name=p418 lab=start}
+C {lab_pin.sym} -180 200 0 1 {name=p419 lab=vdd}
+C {lab_pin.sym} -180 170 0 1 {name=p420 lab=vdd}
+C {lab_pin.sym} -180 230 0 1 {name=p421 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1420 -680 0 0 {name=CG
+model=cap_cmim
+w=36.0e-6
+l=36.0e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -710 0 1 {name=p422 lab=gref}
+C {lab_pin.sym} 1420 -650 0 1 {name=p423 lab=vdd}
