@@ -12,6 +12,8 @@ set hold_x 16.5
 set hold_y 30.0
 set cascode_w 1.3
 set cascode_l 1.6
+set switch_x 2.0
+set switch_l 3.0
 
 set reach_left [expr {-$logic_x + $margin + $ring_width / 2.0}]
 set reach_ring [expr {$margin + $ring_width / 2.0}]
@@ -24,10 +26,9 @@ proc reach_for {x width right_edge} {
 }
 
 # mirror array: each branch's units join on its own inner net, and one
-# cascode and one switch for each branch join that net to rrep, so that an
-# off branch leaks through four switches in place of fifteen; the half-unit
-# branch, a stack of two units, is always on and goes through its own
-# cascode from cas
+# switch stack for each branch joins that net to cas, so that an off branch
+# leaks through four switches in place of fifteen; the half-unit branch, a
+# stack of two units, is always on and goes straight to cas
 set mirror [spevra::mirror [list name tune_mirror device pmos weights {1 2 4 8} reference 0 \
     depth 1 rows 8 gate gref source vdd drains {b0 b1 b2 b3} \
     extra {{cas 1 2 ""}} reach $reach_left reach_right $reach_ring route 0 labels 0]]
@@ -48,17 +49,21 @@ set p_high [inverter_row tune_inv_p23 pmos vdd 2 3]
 set n_low [inverter_row tune_inv_n01 nmos vss 0 1]
 set n_high [inverter_row tune_inv_n23 nmos vss 2 3]
 
-# each branch's cascode, gate on vbc, and below it the branch's switch, in
-# pairs whose switches share their rrep region; the switch's channel sits at
-# rrep, so a vdd step moves no charge through the gate of an on switch, and
-# the two cascode gates share one strip under the switches
+# branch switches, two short devices in series so that an off branch sees a
+# stack below threshold, in pairs that share their cas region; an on
+# switch's channel has its gate at vss and must follow vdd through a step, so
+# the switches are 1.6 um long, and the charge that their channels take
+# through the units is a tenth of what unit-sized switches took. The
+# switches stay on the vdd side of the cascode: an off switch with its drain
+# on rrep and its gate on vdd leaked into rrep at ff, 125 C, more as vdd rose
 proc switch_row {name first second} {
-    variable logic_x
+    variable switch_x
+    variable switch_l
     variable right_edge
-    set regions [list vdd vdd/b$first "" rrep "" b$second/vdd vdd]
-    set params [list name $name device pmos gates [list vdd vbc n$first n$second vbc vdd] \
-        regions $regions sides {bottom bottom top top bottom bottom} tracks [list rrep b$first b$second] tie vdd]
-    return [spevra::row [concat $params [reach_for $logic_x [spevra::row_span 6 $regions] $right_edge]]]
+    set regions [list vdd vdd/b$first "" cas "" b$second/vdd vdd]
+    set params [list name $name device pmos gates [list vdd n$first n$first n$second n$second vdd] \
+        regions $regions sides {bottom top top top top bottom} tracks [list b$first cas b$second] tie vdd l $switch_l]
+    return [spevra::row [concat $params [reach_for $switch_x [spevra::row_span 6 $regions $switch_l] $right_edge]]]
 }
 set switch_low [switch_row tune_switch01 0 1]
 set switch_high [switch_row tune_switch23 2 3]
@@ -109,7 +114,7 @@ set kick_row [spevra::row [concat [list name tune_kick device pmos gates {start}
 lassign [spevra::stack_rows [list [list $n_low $logic_x $kill_row $kill_x] [list $n_high $logic_x $pin_row $pin_x]] 0 $gap] n_rows n_top
 set well_base [spevra::well_base $n_top $margin $ring_width $well_gap]
 lassign [spevra::stack_rows [list [list $p_low $logic_x $cascode $cascode_x] [list $p_high $logic_x $kick_row $kick_x] \
-    [list $bias $bias_x] [list $switch_low $logic_x] [list $switch_high $logic_x]] $well_base $gap] p_rows p_top
+    [list $bias $bias_x] [list $switch_low $switch_x] [list $switch_high $switch_x]] $well_base $gap] p_rows p_top
 lassign [spevra::geometry $mirror bbox] mx1 my1 mx2 my2
 set mirror_y [expr {$p_top + $gap - $my1}]
 set top [expr {$mirror_y + $my2}]
@@ -148,12 +153,12 @@ dict for {net x} [spevra::geometry $mirror switch_lines] {
 }
 set taken [spevra::geometry $mirror taken]
 
-# vbc takes two lines, one from the pin's device by the cascode's gate to the
-# bias row and one from the bias row to the cascode strips of the switch
-# rows, which share no span with the cascode's gate; start joins the
-# start-up's three devices; vss and vdd join the logic rows, whose dummy
-# strips reach the ring, apart from the pin's and start-up's rows, which
-# reach the ring on their right
+# vbc takes one line from the pin's device by the cascode's gate to the bias
+# row; cas takes two, from the cascode and from the switch rows, which share
+# no span, each to the array's cas track; start joins the start-up's three
+# devices; vss and vdd join the logic rows, whose dummy strips reach the
+# ring, apart from the pin's and start-up's rows, which reach the ring on
+# their right
 set placed_of {}
 foreach placed $rows {dict set placed_of [lindex $placed 0] $placed}
 proc rows_of {names} {
@@ -163,9 +168,11 @@ proc rows_of {names} {
 lassign [spevra::route [rows_of {tune_pin tune_cascode tune_bias}] {vbc} $taken] pin_ports taken
 lassign [spevra::route $rows {rrep iref} $taken] rrep_ports taken
 lassign [spevra::route [rows_of {tune_pin tune_kill tune_kick}] {start} $taken] start_ports taken
-lassign [spevra::route [rows_of {tune_bias tune_switch01 tune_switch23}] {vbc} $taken] switch_ports taken
+set array_rows [lsearch -all -inline -index 0 $rows tune_mirror_row*]
+lassign [spevra::route [concat [rows_of tune_cascode] $array_rows] {cas:track} $taken] cas_ports taken
+lassign [spevra::route [concat [rows_of {tune_switch01 tune_switch23}] $array_rows] {cas:track} $taken] switch_cas_ports taken
 set logic_rows [lsearch -all -inline -not -index 0 $rows {tune_[pk]i*}]
-lassign [spevra::route $logic_rows {code0 code1 code2 code3 n0 n1 n2 n3 b0 b1 b2 b3 gref vss cas:track vdd:track} $taken] ports taken
+lassign [spevra::route $logic_rows {code0 code1 code2 code3 n0 n1 n2 n3 b0 b1 b2 b3 gref vss vdd:track} $taken] ports taken
 set ports [dict merge $ports $rrep_ports [dict create vbc [dict get $pin_ports vbc]]]
 
 # gref's capacitor to vdd, over the array on metal5 and up: the pin's
@@ -190,7 +197,8 @@ set bus_y [expr {$hold_y + ($by1 + $by2) / 2.0}]
 if {$bus_y < $vdd_y1 || $bus_y > $vdd_y2} {
     spevra::fail tune_dac "the capacitor's bus at y $bus_y misses the vdd line ($vdd_y1 to $vdd_y2)"
 }
-spevra::rect m4 [expr {$vdd_x - 0.2}] [expr {$hold_y + $by1}] [expr {$hold_x + $bx2}] [expr {$hold_y + $by2}]
+spevra::rect m4 [expr {min($vdd_x - 0.2, $hold_x + $bx1)}] [expr {$hold_y + $by1}] \
+    [expr {max($vdd_x + 0.2, $hold_x + $bx2)}] [expr {$hold_y + $by2}]
 spevra::via 3 4 $vdd_x $bus_y
 
 # ports

@@ -108,15 +108,15 @@ C {lab_pin.sym} 220 -560 0 0 {name=p23 lab=gref}
 C {lab_pin.sym} 260 -560 0 1 {name=p24 lab=vdd}
 C {lab_pin.sym} 260 -590 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} 260 -500 0 1 {name=p26 lab=b0}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 -440 0 0 {name=MC0
-l=10u
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -440 0 0 {name=MS0
+l=3u
 w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -440 0 0 {name=p27 lab=vbc}
+C {lab_pin.sym} 220 -440 0 0 {name=p27 lab=n0}
 C {lab_pin.sym} 260 -440 0 1 {name=p28 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -560 0 0 {name=MU1[1:0]
 l=10u
@@ -130,15 +130,15 @@ C {lab_pin.sym} 420 -560 0 0 {name=p29 lab=gref}
 C {lab_pin.sym} 460 -560 0 1 {name=p30 lab=vdd}
 C {lab_pin.sym} 460 -590 0 1 {name=p31 lab=vdd}
 C {lab_pin.sym} 460 -500 0 1 {name=p32 lab=b1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 -440 0 0 {name=MC1
-l=10u
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -440 0 0 {name=MS1
+l=3u
 w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -440 0 0 {name=p33 lab=vbc}
+C {lab_pin.sym} 420 -440 0 0 {name=p33 lab=n1}
 C {lab_pin.sym} 460 -440 0 1 {name=p34 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -560 0 0 {name=MU2[3:0]
 l=10u
@@ -152,15 +152,15 @@ C {lab_pin.sym} 620 -560 0 0 {name=p35 lab=gref}
 C {lab_pin.sym} 660 -560 0 1 {name=p36 lab=vdd}
 C {lab_pin.sym} 660 -590 0 1 {name=p37 lab=vdd}
 C {lab_pin.sym} 660 -500 0 1 {name=p38 lab=b2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -440 0 0 {name=MC2
-l=10u
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -440 0 0 {name=MS2
+l=3u
 w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -440 0 0 {name=p39 lab=vbc}
+C {lab_pin.sym} 620 -440 0 0 {name=p39 lab=n2}
 C {lab_pin.sym} 660 -440 0 1 {name=p40 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -560 0 0 {name=MU3[7:0]
 l=10u
@@ -174,15 +174,15 @@ C {lab_pin.sym} 820 -560 0 0 {name=p41 lab=gref}
 C {lab_pin.sym} 860 -560 0 1 {name=p42 lab=vdd}
 C {lab_pin.sym} 860 -590 0 1 {name=p43 lab=vdd}
 C {lab_pin.sym} 860 -500 0 1 {name=p44 lab=b3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 -440 0 0 {name=MC3
-l=10u
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -440 0 0 {name=MS3
+l=3u
 w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -440 0 0 {name=p45 lab=vbc}
+C {lab_pin.sym} 820 -440 0 0 {name=p45 lab=n3}
 C {lab_pin.sym} 860 -440 0 1 {name=p46 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -680 0 0 {name=MUH1
 l=10u
@@ -420,8 +420,8 @@ C {lab_pin.sym} 1580 160 0 1 {name=p137 lab=vss}
 C {lab_pin.sym} 1580 130 0 1 {name=p138 lab=n3}
 C {lab_pin.sym} 1580 190 0 1 {name=p139 lab=n3}
 C {lab_pin.sym} -20 -440 0 0 {name=p200 lab=vbc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 -360 0 0 {name=MS0
-l=10u
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -360 0 0 {name=MS0B
+l=3u
 w=2u
 ng=1
 m=1
@@ -429,11 +429,11 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 260 -390 0 1 {name=p300 lab=s0}
-C {lab_pin.sym} 260 -330 0 1 {name=p301 lab=rrep}
+C {lab_pin.sym} 260 -330 0 1 {name=p301 lab=cas}
 C {lab_pin.sym} 220 -360 0 0 {name=p302 lab=n0}
 C {lab_pin.sym} 260 -360 0 1 {name=p303 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 -360 0 0 {name=MS1
-l=10u
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -360 0 0 {name=MS1B
+l=3u
 w=2u
 ng=1
 m=1
@@ -441,11 +441,11 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 460 -390 0 1 {name=p304 lab=s1}
-C {lab_pin.sym} 460 -330 0 1 {name=p305 lab=rrep}
+C {lab_pin.sym} 460 -330 0 1 {name=p305 lab=cas}
 C {lab_pin.sym} 420 -360 0 0 {name=p306 lab=n1}
 C {lab_pin.sym} 460 -360 0 1 {name=p307 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -360 0 0 {name=MS2
-l=10u
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -360 0 0 {name=MS2B
+l=3u
 w=2u
 ng=1
 m=1
@@ -453,11 +453,11 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 660 -390 0 1 {name=p308 lab=s2}
-C {lab_pin.sym} 660 -330 0 1 {name=p309 lab=rrep}
+C {lab_pin.sym} 660 -330 0 1 {name=p309 lab=cas}
 C {lab_pin.sym} 620 -360 0 0 {name=p310 lab=n2}
 C {lab_pin.sym} 660 -360 0 1 {name=p311 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 -360 0 0 {name=MS3
-l=10u
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -360 0 0 {name=MS3B
+l=3u
 w=2u
 ng=1
 m=1
@@ -465,7 +465,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 860 -390 0 1 {name=p312 lab=s3}
-C {lab_pin.sym} 860 -330 0 1 {name=p313 lab=rrep}
+C {lab_pin.sym} 860 -330 0 1 {name=p313 lab=cas}
 C {lab_pin.sym} 820 -360 0 0 {name=p314 lab=n3}
 C {lab_pin.sym} 860 -360 0 1 {name=p315 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 -160 0 0 {name=MNP
