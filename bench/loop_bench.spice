@@ -26,6 +26,12 @@ iprobe 0 $amp dc 0 ac 0
 .control
 set num_threads=1
 set filetype=ascii
+* the operating point is the end of a 10 ms transient from all nodes at 0 V
+* with the supplies on, as the block starts; the solver's own first steps
+* can land on a state of the self-biased tune reference in which the rail
+* does not follow the replica (tt, code 0, -40 C: rail 0.78 V, replica
+* 1.41 V), and 10 ms is the time by which the dc bench has the block settled
+optran 0 0 0 20u 10m 0
 op
 ac dec $points $start $stop
 write $voltage_run v($amp) i(vprobe)

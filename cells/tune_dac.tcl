@@ -5,15 +5,18 @@ set well_gap 3.0
 set logic_x -18.0
 set bias_x -2.5
 set cascode_x 40.0
-set pin_x 33.0
+set pin_x 37.0
+set pin_l 5.6
 set kill_x 41.0
 set kick_x 42.0
 set hold_x 16.5
 set hold_y 30.0
 set cascode_w 1.3
 set cascode_l 1.6
-set switch_x 2.0
-set switch_l 3.0
+set switch_x -6.0
+set switch_l 5.0
+set switch_w 1.3
+set switch_gap 2.0
 
 set reach_left [expr {-$logic_x + $margin + $ring_width / 2.0}]
 set reach_ring [expr {$margin + $ring_width / 2.0}]
@@ -49,24 +52,48 @@ set p_high [inverter_row tune_inv_p23 pmos vdd 2 3]
 set n_low [inverter_row tune_inv_n01 nmos vss 0 1]
 set n_high [inverter_row tune_inv_n23 nmos vss 2 3]
 
-# branch switches, two short devices in series so that an off branch sees a
-# stack below threshold, in pairs that share their cas region; an on
-# switch's channel has its gate at vss and must follow vdd through a step, so
-# the switches are 1.6 um long, and the charge that their channels take
-# through the units is a tenth of what unit-sized switches took. The
+# branch switches, two narrow devices in series so that an off branch sees a
+# stack below threshold, one row for each branch, two rows side by side. An
+# on switch's channel has its gate at vss and must follow vdd through a step,
+# and the charge it takes then comes through the units; that charge grows
+# with W L and an off switch's leakage with W / L. The switches are 1.3 um
+# wide, the least that holds a row's two tracks, and 5 um long: a third of
+# the channel of a 2 um by 10 um unit, and a little less leakage. The
 # switches stay on the vdd side of the cascode: an off switch with its drain
 # on rrep and its gate on vdd leaked into rrep at ff, 125 C, more as vdd rose
-proc switch_row {name first second} {
-    variable switch_x
-    variable switch_l
-    variable right_edge
-    set regions [list vdd vdd/b$first "" cas "" b$second/vdd vdd]
-    set params [list name $name device pmos gates [list vdd n$first n$first n$second n$second vdd] \
-        regions $regions sides {bottom top top top top bottom} tracks [list b$first cas b$second] tie vdd l $switch_l]
-    return [spevra::row [concat $params [reach_for $switch_x [spevra::row_span 6 $regions $switch_l] $right_edge]]]
+proc switch_regions {k} {
+    if {$k % 2 == 0} {
+        return [list vdd vdd/b$k "" cas]
+    }
+    return [list cas "" b$k/vdd vdd]
 }
-set switch_low [switch_row tune_switch01 0 1]
-set switch_high [switch_row tune_switch23 2 3]
+set switch_width [spevra::row_span 3 [switch_regions 0] $switch_l]
+set switch_right [expr {$switch_x + $switch_width + $switch_gap}]
+# the rows of branches 0 and 2 have their dummy on the left and those of
+# branches 1 and 3 on the right, each reaching the ring on its own side, so
+# that no dummy stands between the two rows with nothing to tie it to
+proc switch_row {name k x} {
+    variable switch_l
+    variable switch_w
+    variable switch_width
+    variable right_edge
+    if {$k % 2 == 0} {
+        set gates [list vdd n$k n$k]
+        set sides {bottom top top}
+    } else {
+        set gates [list n$k n$k vdd]
+        set sides {top top bottom}
+    }
+    set params [list name $name device pmos gates $gates regions [switch_regions $k] \
+        sides $sides tracks [list b$k cas] tie vdd w $switch_w l $switch_l]
+    set reach [reach_for $x $switch_width $right_edge]
+    dict set reach [expr {$k % 2 == 0 ? "reach_right" : "reach"}] 0
+    return [spevra::row [concat $params $reach]]
+}
+set switch_0 [switch_row tune_switch0 0 $switch_x]
+set switch_1 [switch_row tune_switch1 1 $switch_right]
+set switch_2 [switch_row tune_switch2 2 $switch_x]
+set switch_3 [switch_row tune_switch3 3 $switch_right]
 
 # the reference unit and its cascode share one row with the cascode bias
 # stack, so that gref and vbc each hold one p+ region and little junction
@@ -88,13 +115,17 @@ set cascode [spevra::row [concat [list name tune_cascode device pmos gates {vbc 
 # the pin's device: an NMOS from vbc to iref with its gate on rrep, so that
 # the iref pin sits one NMOS gate voltage below rrep, referred to vss; a vdd
 # step then moves no charge through the reference from the pin's capacitance.
-# Beside it the start-up device, from vbc to vss with its gate on start: a
-# block with no current has rrep at vss and so no current through the pin's
-# device, and a sink that stops at vss can't start it
-set pin_regions {iref vbc vss}
-set pin_row [spevra::row [concat [list name tune_pin device nmos gates {rrep start} \
-    regions $pin_regions sides {top top} tracks {iref vbc} tie vss] \
-    [reach_for $pin_x [spevra::row_span 2 $pin_regions] $right_edge]]]
+# Beside it the start-up device, two units in series from vbc to vss with
+# their gates on start: a block with no current has rrep at vss and so no
+# current through the pin's device, and a sink that stops at vss can't start
+# it. Two units in series leak less from vbc at 125 C once start is held at
+# vss than one did; with its source on rrep the device would join the
+# reference's nets to the replica's. The row's devices are 5.6 um long so
+# that the three fit beside the inverters
+set pin_regions {iref vbc "" vss}
+set pin_row [spevra::row [concat [list name tune_pin device nmos gates {rrep start start} \
+    regions $pin_regions sides {top top top} tracks {iref vbc} tie vss l $pin_l] \
+    [reach_for $pin_x [spevra::row_span 3 $pin_regions $pin_l] $right_edge]]]
 
 # start is lifted with vdd at power-up through the PMOS capacitor to vdd and
 # held at vss by the NMOS with its gate on rrep once the block runs; neither
@@ -114,7 +145,8 @@ set kick_row [spevra::row [concat [list name tune_kick device pmos gates {start}
 lassign [spevra::stack_rows [list [list $n_low $logic_x $kill_row $kill_x] [list $n_high $logic_x $pin_row $pin_x]] 0 $gap] n_rows n_top
 set well_base [spevra::well_base $n_top $margin $ring_width $well_gap]
 lassign [spevra::stack_rows [list [list $p_low $logic_x $cascode $cascode_x] [list $p_high $logic_x $kick_row $kick_x] \
-    [list $bias $bias_x] [list $switch_low $switch_x] [list $switch_high $switch_x]] $well_base $gap] p_rows p_top
+    [list $bias $bias_x] [list $switch_0 $switch_x $switch_1 $switch_right] \
+    [list $switch_2 $switch_x $switch_3 $switch_right]] $well_base $gap] p_rows p_top
 lassign [spevra::geometry $mirror bbox] mx1 my1 mx2 my2
 set mirror_y [expr {$p_top + $gap - $my1}]
 set top [expr {$mirror_y + $my2}]
@@ -170,7 +202,9 @@ lassign [spevra::route $rows {rrep iref} $taken] rrep_ports taken
 lassign [spevra::route [rows_of {tune_pin tune_kill tune_kick}] {start} $taken] start_ports taken
 set array_rows [lsearch -all -inline -index 0 $rows tune_mirror_row*]
 lassign [spevra::route [concat [rows_of tune_cascode] $array_rows] {cas:track} $taken] cas_ports taken
-lassign [spevra::route [concat [rows_of {tune_switch01 tune_switch23}] $array_rows] {cas:track} $taken] switch_cas_ports taken
+foreach pair {{tune_switch0 tune_switch2} {tune_switch1 tune_switch3}} {
+    lassign [spevra::route [concat [rows_of $pair] $array_rows] {cas:track} $taken] switch_cas_ports taken
+}
 set logic_rows [lsearch -all -inline -not -index 0 $rows {tune_[pk]i*}]
 lassign [spevra::route $logic_rows {code0 code1 code2 code3 n0 n1 n2 n3 b0 b1 b2 b3 gref vss vdd:track} $taken] ports taken
 set ports [dict merge $ports $rrep_ports [dict create vbc [dict get $pin_ports vbc]]]

@@ -203,7 +203,10 @@ def test_script_prints_figures():
     assert printed["core_na"] > 0 and printed["replica_na"] > 0 and printed["amp_na"] > 0 and printed["tail_na"] > 0
     branches = sum(printed[f"{branch}_na"] for branch in budget.BRANCHES)
     assert branches == pytest.approx(printed["idd_na"], rel=1e-4)
-    assert ".param code=8" in (folder / "budget.spice").read_text()
+    deck = (folder / "budget.spice").read_text()
+    assert ".param code=8" in deck
+    # the operating point comes from the start-up transient, right before op
+    assert "optran 0 0 0 20u 10m 0\nop\n" in deck
     table = (folder / "budget_devices.txt").read_text().splitlines()
     assert table[0] == "device terminal branch current_na"
     assert any(line.startswith("X13 drain tail ") for line in table)

@@ -292,8 +292,10 @@ def closed_loop_peak(folder, unity):
     bench = (folder / "loop.spice").read_text().split(".control")[0]
     bench = bench.replace("vprobe loop_amp loop_gate dc 0 ac 1", "vprobe loop_amp loop_gate dc 0")
     bench = bench.replace("iprobe 0 loop_amp dc 0 ac 0", "iprobe 0 loop_amp dc 0\nirail 0 rail dc 0 ac 1")
+    # the same operating point as the loop bench's, from its start-up transient
     (folder / "closed.spice").write_text(bench + f""".control
 set num_threads=1
+optran 0 0 0 20u 10m 0
 ac dec 400 {unity / 3:g} {unity * 3:g}
 let response = abs(v(rail))
 meas ac peak max response
@@ -356,6 +358,8 @@ def test_script_prints_figures():
     deck = (folder / "loop.spice").read_text()
     assert ".param code=15" in deck
     assert f'.include "{ROOT}/bench/ptat.spice"' in deck
+    # the operating point comes from the start-up transient, right before op
+    assert "optran 0 0 0 20u 10m 0\nop\n" in deck
 
 
 def test_script_fails_without_pass_device():

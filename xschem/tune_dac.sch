@@ -109,8 +109,8 @@ C {lab_pin.sym} 260 -560 0 1 {name=p24 lab=vdd}
 C {lab_pin.sym} 260 -590 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} 260 -500 0 1 {name=p26 lab=b0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -440 0 0 {name=MS0
-l=3u
-w=2u
+l=5u
+w=1.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -131,8 +131,8 @@ C {lab_pin.sym} 460 -560 0 1 {name=p30 lab=vdd}
 C {lab_pin.sym} 460 -590 0 1 {name=p31 lab=vdd}
 C {lab_pin.sym} 460 -500 0 1 {name=p32 lab=b1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -440 0 0 {name=MS1
-l=3u
-w=2u
+l=5u
+w=1.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -153,8 +153,8 @@ C {lab_pin.sym} 660 -560 0 1 {name=p36 lab=vdd}
 C {lab_pin.sym} 660 -590 0 1 {name=p37 lab=vdd}
 C {lab_pin.sym} 660 -500 0 1 {name=p38 lab=b2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -440 0 0 {name=MS2
-l=3u
-w=2u
+l=5u
+w=1.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -175,8 +175,8 @@ C {lab_pin.sym} 860 -560 0 1 {name=p42 lab=vdd}
 C {lab_pin.sym} 860 -590 0 1 {name=p43 lab=vdd}
 C {lab_pin.sym} 860 -500 0 1 {name=p44 lab=b3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -440 0 0 {name=MS3
-l=3u
-w=2u
+l=5u
+w=1.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -421,8 +421,8 @@ C {lab_pin.sym} 1580 130 0 1 {name=p138 lab=n3}
 C {lab_pin.sym} 1580 190 0 1 {name=p139 lab=n3}
 C {lab_pin.sym} -20 -440 0 0 {name=p200 lab=vbc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -360 0 0 {name=MS0B
-l=3u
-w=2u
+l=5u
+w=1.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -433,8 +433,8 @@ C {lab_pin.sym} 260 -330 0 1 {name=p301 lab=cas}
 C {lab_pin.sym} 220 -360 0 0 {name=p302 lab=n0}
 C {lab_pin.sym} 260 -360 0 1 {name=p303 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -360 0 0 {name=MS1B
-l=3u
-w=2u
+l=5u
+w=1.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -445,8 +445,8 @@ C {lab_pin.sym} 460 -330 0 1 {name=p305 lab=cas}
 C {lab_pin.sym} 420 -360 0 0 {name=p306 lab=n1}
 C {lab_pin.sym} 460 -360 0 1 {name=p307 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -360 0 0 {name=MS2B
-l=3u
-w=2u
+l=5u
+w=1.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -457,8 +457,8 @@ C {lab_pin.sym} 660 -330 0 1 {name=p309 lab=cas}
 C {lab_pin.sym} 620 -360 0 0 {name=p310 lab=n2}
 C {lab_pin.sym} 660 -360 0 1 {name=p311 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -360 0 0 {name=MS3B
-l=3u
-w=2u
+l=5u
+w=1.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -469,7 +469,7 @@ C {lab_pin.sym} 860 -330 0 1 {name=p313 lab=cas}
 C {lab_pin.sym} 820 -360 0 0 {name=p314 lab=n3}
 C {lab_pin.sym} 860 -360 0 1 {name=p315 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 -160 0 0 {name=MNP
-l=10u
+l=5.6u
 w=2u
 ng=1
 m=1
@@ -481,7 +481,7 @@ C {lab_pin.sym} -180 -160 0 1 {name=p401 lab=vss}
 C {lab_pin.sym} -180 -190 0 1 {name=p402 lab=vbc}
 C {lab_pin.sym} -180 -130 0 1 {name=p403 lab=iref}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 -40 0 0 {name=MST
-l=10u
+l=5.6u
 w=2u
 ng=1
 m=1
@@ -491,7 +491,19 @@ spiceprefix=X
 C {lab_pin.sym} -220 -40 0 0 {name=p410 lab=start}
 C {lab_pin.sym} -180 -40 0 1 {name=p411 lab=vss}
 C {lab_pin.sym} -180 -70 0 1 {name=p412 lab=vbc}
-C {lab_pin.sym} -180 -10 0 1 {name=p413 lab=vss}
+C {lab_pin.sym} -180 -10 0 1 {name=p413 lab=start_mid}
+C {sg13g2_pr/sg13_hv_nmos.sym} -60 -40 0 0 {name=MST2
+l=5.6u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -80 -40 0 0 {name=p430 lab=start}
+C {lab_pin.sym} -40 -40 0 1 {name=p431 lab=vss}
+C {lab_pin.sym} -40 -70 0 1 {name=p432 lab=start_mid}
+C {lab_pin.sym} -40 -10 0 1 {name=p433 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 80 0 0 {name=MSK
 l=10u
 w=2u
