@@ -5,15 +5,8 @@ set well_gap 3.0
 set logic_x -18.0
 set bias_x -2.5
 set cascode_x 40.0
-set pin_x 33.0
-set kill_x 41.0
-set kick_x 42.0
-set hold_x 16.5
-set hold_y 30.0
 set cascode_w 1.3
 set cascode_l 1.6
-set switch_x 2.0
-set switch_l 3.0
 
 set reach_left [expr {-$logic_x + $margin + $ring_width / 2.0}]
 set reach_ring [expr {$margin + $ring_width / 2.0}]
@@ -49,72 +42,40 @@ set p_high [inverter_row tune_inv_p23 pmos vdd 2 3]
 set n_low [inverter_row tune_inv_n01 nmos vss 0 1]
 set n_high [inverter_row tune_inv_n23 nmos vss 2 3]
 
-# branch switches, two short devices in series so that an off branch sees a
-# stack below threshold, in pairs that share their cas region; an on
-# switch's channel has its gate at vss and must follow vdd through a step, so
-# the switches are 1.6 um long, and the charge that their channels take
-# through the units is a tenth of what unit-sized switches took. The
-# switches stay on the vdd side of the cascode: an off switch with its drain
-# on rrep and its gate on vdd leaked into rrep at ff, 125 C, more as vdd rose
+# branch switches, two units in series so that an off branch sees a
+# stack below threshold, in pairs that share their cas region
 proc switch_row {name first second} {
-    variable switch_x
-    variable switch_l
+    variable logic_x
     variable right_edge
     set regions [list vdd vdd/b$first "" cas "" b$second/vdd vdd]
     set params [list name $name device pmos gates [list vdd n$first n$first n$second n$second vdd] \
-        regions $regions sides {bottom top top top top bottom} tracks [list b$first cas b$second] tie vdd l $switch_l]
-    return [spevra::row [concat $params [reach_for $switch_x [spevra::row_span 6 $regions $switch_l] $right_edge]]]
+        regions $regions sides {bottom top top top top bottom} tracks [list b$first cas b$second] tie vdd]
+    return [spevra::row [concat $params [reach_for $logic_x [spevra::row_span 6 $regions] $right_edge]]]
 }
 set switch_low [switch_row tune_switch01 0 1]
 set switch_high [switch_row tune_switch23 2 3]
 
-# the reference unit and its cascode share one row with the cascode bias
-# stack, so that gref and vbc each hold one p+ region and little junction
-# leakage is taken from the reference current; the reference's cascode has
-# its gate on vbc like the branch cascodes, not on vss, so that its channel
-# follows vdd
-set bias [spevra::row [concat [list name tune_bias device pmos gates {vdd gref vbc vbc vbc} \
-    regions {vdd vdd "" gref "" vbc} sides {bottom bottom top top top} tracks {vdd gref vbc} tie vdd] \
+# the reference unit and its always-on switch share one row with the
+# cascode bias stack, so that gref and iref each hold one p+ region and
+# little junction leakage is taken from the reference current
+set bias [spevra::row [concat [list name tune_bias device pmos gates {vdd gref vss iref iref} \
+    regions {vdd vdd "" gref "" iref} sides {bottom bottom top top top} tracks {vdd gref iref} tie vdd] \
     [reach_for $bias_x [spevra::row_span 5] $right_edge]]]
 # the cascode's one dummy stands apart on vdd, so that no p+ region but the
 # cascode's own drain lies on rrep; a dummy on the cas end would need a
 # strap to the ring across the inverter row beside it
 set cascode_regions {cas rrep/vdd vdd}
 set cascode_width [spevra::row_span 2 $cascode_regions $cascode_l]
-set cascode [spevra::row [concat [list name tune_cascode device pmos gates {vbc vdd} \
+set cascode [spevra::row [concat [list name tune_cascode device pmos gates {iref vdd} \
     regions $cascode_regions sides {top bottom} tracks {cas rrep} tie vdd \
     w $cascode_w l $cascode_l] [reach_for $cascode_x $cascode_width $right_edge]]]
 
-# the pin's device: an NMOS from vbc to iref with its gate on rrep, so that
-# the iref pin sits one NMOS gate voltage below rrep, referred to vss; a vdd
-# step then moves no charge through the reference from the pin's capacitance.
-# Beside it the start-up device, from vbc to vss with its gate on start: a
-# block with no current has rrep at vss and so no current through the pin's
-# device, and a sink that stops at vss can't start it
-set pin_regions {iref vbc vss}
-set pin_row [spevra::row [concat [list name tune_pin device nmos gates {rrep start} \
-    regions $pin_regions sides {top top} tracks {iref vbc} tie vss] \
-    [reach_for $pin_x [spevra::row_span 2 $pin_regions] $right_edge]]]
-
-# start is lifted with vdd at power-up through the PMOS capacitor to vdd and
-# held at vss by the NMOS with its gate on rrep once the block runs; neither
-# draws a static current
-set kill_regions {start vss}
-set kill_row [spevra::row [concat [list name tune_kill device nmos gates {rrep} \
-    regions $kill_regions sides {top} tracks {start} tie vss] \
-    [reach_for $kill_x [spevra::row_span 1 $kill_regions] $right_edge]]]
-set kick_regions {vdd vdd}
-set kick_row [spevra::row [concat [list name tune_kick device pmos gates {start} \
-    regions $kick_regions sides {top} tracks {vdd} tie vdd] \
-    [reach_for $kick_x [spevra::row_span 1 $kick_regions] $right_edge] {reach 0}]]
-
-# placement, bottom up: n-type logic beside the pin's device, then in the
-# well the p-type logic beside the cascode, the reference and its bias, and
-# the mirror array
-lassign [spevra::stack_rows [list [list $n_low $logic_x $kill_row $kill_x] [list $n_high $logic_x $pin_row $pin_x]] 0 $gap] n_rows n_top
+# placement, bottom up: n-type logic, then in the well the p-type logic
+# beside the cascode, the reference and its bias, and the mirror array
+lassign [spevra::stack_rows [list [list $n_low $logic_x] [list $n_high $logic_x]] 0 $gap] n_rows n_top
 set well_base [spevra::well_base $n_top $margin $ring_width $well_gap]
-lassign [spevra::stack_rows [list [list $p_low $logic_x $cascode $cascode_x] [list $p_high $logic_x $kick_row $kick_x] \
-    [list $bias $bias_x] [list $switch_low $switch_x] [list $switch_high $switch_x]] $well_base $gap] p_rows p_top
+lassign [spevra::stack_rows [list [list $p_low $logic_x $cascode $cascode_x] [list $p_high $logic_x] \
+    [list $bias $bias_x] [list $switch_low $logic_x] [list $switch_high $logic_x]] $well_base $gap] p_rows p_top
 lassign [spevra::geometry $mirror bbox] mx1 my1 mx2 my2
 set mirror_y [expr {$p_top + $gap - $my1}]
 set top [expr {$mirror_y + $my2}]
@@ -124,9 +85,6 @@ set n_ring [spevra::ring [list name tune_ring_n kind psub net vss width $ring_wi
 set p_ring [spevra::ring [list name tune_ring_p kind nwell net vdd width $ring_width \
     box [list [expr {$logic_x - $margin}] [expr {$well_base - $margin}] \
               [expr {$right_edge + $margin}] [expr {$top + $margin}]]]]
-
-# gref's capacitor to vdd, drawn here and placed once the lines are routed
-set hold [spevra::cmim [list name tune_hold unit 36 weights {1} dummies 0 top gref bottoms {vdd} bus m4 labels 0]]
 
 spevra::new_cell tune_dac
 foreach placed [concat $n_rows $p_rows] {
@@ -153,53 +111,7 @@ dict for {net x} [spevra::geometry $mirror switch_lines] {
 }
 set taken [spevra::geometry $mirror taken]
 
-# vbc takes one line from the pin's device by the cascode's gate to the bias
-# row; cas takes two, from the cascode and from the switch rows, which share
-# no span, each to the array's cas track; start joins the start-up's three
-# devices; vss and vdd join the logic rows, whose dummy strips reach the
-# ring, apart from the pin's and start-up's rows, which reach the ring on
-# their right
-set placed_of {}
-foreach placed $rows {dict set placed_of [lindex $placed 0] $placed}
-proc rows_of {names} {
-    variable placed_of
-    return [lmap name $names {dict get $placed_of $name}]
-}
-lassign [spevra::route [rows_of {tune_pin tune_cascode tune_bias}] {vbc} $taken] pin_ports taken
-lassign [spevra::route $rows {rrep iref} $taken] rrep_ports taken
-lassign [spevra::route [rows_of {tune_pin tune_kill tune_kick}] {start} $taken] start_ports taken
-set array_rows [lsearch -all -inline -index 0 $rows tune_mirror_row*]
-lassign [spevra::route [concat [rows_of tune_cascode] $array_rows] {cas:track} $taken] cas_ports taken
-lassign [spevra::route [concat [rows_of {tune_switch01 tune_switch23}] $array_rows] {cas:track} $taken] switch_cas_ports taken
-set logic_rows [lsearch -all -inline -not -index 0 $rows {tune_[pk]i*}]
-lassign [spevra::route $logic_rows {code0 code1 code2 code3 n0 n1 n2 n3 b0 b1 b2 b3 gref vss vdd:track} $taken] ports taken
-set ports [dict merge $ports $rrep_ports [dict create vbc [dict get $pin_ports vbc]]]
-
-# gref's capacitor to vdd, over the array on metal5 and up: the pin's
-# 1 pF follows rrep through the pin's device, and the charge it takes
-# comes through the reference, so gref needs more than twice the pin's
-# capacitance to vdd for that loop to stay below unity gain. Its top plate
-# comes down to the gref line on the left, and its metal4 bus meets the
-# vdd line below it
-spevra::place $hold $hold_x $hold_y
-lassign [dict get $ports gref] gref_x
-lassign [dict get $ports vdd] vdd_x vdd_y1 vdd_y2
-lassign [dict get [spevra::geometry $hold ports] gref] - tx1 ty1 tx2 ty2
-set stack_y [expr {$hold_y + ($ty1 + $ty2) / 2.0}]
-spevra::rect m7 [expr {$gref_x - 1.0}] [expr {$hold_y + $ty1}] [expr {$hold_x + $tx2}] [expr {$hold_y + $ty2}]
-spevra::cmim_via via6 $gref_x $stack_y $spevra::top_plate_least
-spevra::rect m6 [expr {$gref_x - 1.0}] [expr {$stack_y - 1.0}] [expr {$gref_x + 1.0}] [expr {$stack_y + 1.0}]
-spevra::cmim_via via5 $gref_x $stack_y $spevra::tie_via
-spevra::rect m5 [expr {$gref_x - 0.5}] [expr {$stack_y - 0.5}] [expr {$gref_x + 0.5}] [expr {$stack_y + 0.5}]
-spevra::via 3 5 $gref_x $stack_y
-lassign [dict get [spevra::geometry $hold ports] vdd] - bx1 by1 bx2 by2
-set bus_y [expr {$hold_y + ($by1 + $by2) / 2.0}]
-if {$bus_y < $vdd_y1 || $bus_y > $vdd_y2} {
-    spevra::fail tune_dac "the capacitor's bus at y $bus_y misses the vdd line ($vdd_y1 to $vdd_y2)"
-}
-spevra::rect m4 [expr {min($vdd_x - 0.2, $hold_x + $bx1)}] [expr {$hold_y + $by1}] \
-    [expr {max($vdd_x + 0.2, $hold_x + $bx2)}] [expr {$hold_y + $by2}]
-spevra::via 3 4 $vdd_x $bus_y
+lassign [spevra::route $rows {code0 code1 code2 code3 n0 n1 n2 n3 b0 b1 b2 b3 gref iref vss cas:track rrep:track vdd:track} $taken] ports taken
 
 # ports
 foreach net {code0 code1 code2 code3 iref rrep} {

@@ -35,8 +35,6 @@ N 660 -60 660 -30 {lab=n2}
 N 860 -90 860 -60 {lab=n3}
 N 860 -60 860 -30 {lab=n3}
 T {cascode bias} -250 -640 0 0 0.3 0.3 {}
-T {pin device and start-up} -250 -240 0 0 0.3 0.3 {}
-T {gref capacitor} 1400 -760 0 0 0.3 0.3 {}
 T {reference} -30 -640 0 0 0.3 0.3 {}
 T {binary branches} 180 -640 0 0 0.3 0.3 {}
 T {half unit} 1000 -760 0 0 0.3 0.3 {}
@@ -58,7 +56,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -220 -560 0 0 {name=p9 lab=vbc}
+C {lab_pin.sym} -220 -560 0 0 {name=p9 lab=iref}
 C {lab_pin.sym} -180 -560 0 1 {name=p10 lab=vdd}
 C {lab_pin.sym} -180 -590 0 1 {name=p11 lab=gref}
 C {lab_pin.sym} -180 -500 0 1 {name=p12 lab=cbm}
@@ -70,9 +68,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -220 -440 0 0 {name=p13 lab=vbc}
+C {lab_pin.sym} -220 -440 0 0 {name=p13 lab=iref}
 C {lab_pin.sym} -180 -440 0 1 {name=p14 lab=vdd}
-C {lab_pin.sym} -180 -410 0 1 {name=p15 lab=vbc}
+C {lab_pin.sym} -180 -410 0 1 {name=p15 lab=iref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -560 0 0 {name=MR
 l=10u
 w=2u
@@ -109,7 +107,7 @@ C {lab_pin.sym} 260 -560 0 1 {name=p24 lab=vdd}
 C {lab_pin.sym} 260 -590 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} 260 -500 0 1 {name=p26 lab=b0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -440 0 0 {name=MS0
-l=3u
+l=10u
 w=2u
 ng=1
 m=1
@@ -131,7 +129,7 @@ C {lab_pin.sym} 460 -560 0 1 {name=p30 lab=vdd}
 C {lab_pin.sym} 460 -590 0 1 {name=p31 lab=vdd}
 C {lab_pin.sym} 460 -500 0 1 {name=p32 lab=b1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -440 0 0 {name=MS1
-l=3u
+l=10u
 w=2u
 ng=1
 m=1
@@ -153,7 +151,7 @@ C {lab_pin.sym} 660 -560 0 1 {name=p36 lab=vdd}
 C {lab_pin.sym} 660 -590 0 1 {name=p37 lab=vdd}
 C {lab_pin.sym} 660 -500 0 1 {name=p38 lab=b2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -440 0 0 {name=MS2
-l=3u
+l=10u
 w=2u
 ng=1
 m=1
@@ -175,7 +173,7 @@ C {lab_pin.sym} 860 -560 0 1 {name=p42 lab=vdd}
 C {lab_pin.sym} 860 -590 0 1 {name=p43 lab=vdd}
 C {lab_pin.sym} 860 -500 0 1 {name=p44 lab=b3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -440 0 0 {name=MS3
-l=3u
+l=10u
 w=2u
 ng=1
 m=1
@@ -216,7 +214,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -300 0 0 {name=p57 lab=vbc}
+C {lab_pin.sym} 1220 -300 0 0 {name=p57 lab=iref}
 C {lab_pin.sym} 1260 -300 0 1 {name=p58 lab=vdd}
 C {lab_pin.sym} 1260 -270 0 1 {name=p59 lab=rrep}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -120 0 0 {name=MPI0
@@ -419,9 +417,9 @@ C {lab_pin.sym} 1540 160 0 0 {name=p136 lab=vss}
 C {lab_pin.sym} 1580 160 0 1 {name=p137 lab=vss}
 C {lab_pin.sym} 1580 130 0 1 {name=p138 lab=n3}
 C {lab_pin.sym} 1580 190 0 1 {name=p139 lab=n3}
-C {lab_pin.sym} -20 -440 0 0 {name=p200 lab=vbc}
+C {lab_pin.sym} -20 -440 0 0 {name=p200 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -360 0 0 {name=MS0B
-l=3u
+l=10u
 w=2u
 ng=1
 m=1
@@ -433,7 +431,7 @@ C {lab_pin.sym} 260 -330 0 1 {name=p301 lab=cas}
 C {lab_pin.sym} 220 -360 0 0 {name=p302 lab=n0}
 C {lab_pin.sym} 260 -360 0 1 {name=p303 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -360 0 0 {name=MS1B
-l=3u
+l=10u
 w=2u
 ng=1
 m=1
@@ -445,7 +443,7 @@ C {lab_pin.sym} 460 -330 0 1 {name=p305 lab=cas}
 C {lab_pin.sym} 420 -360 0 0 {name=p306 lab=n1}
 C {lab_pin.sym} 460 -360 0 1 {name=p307 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -360 0 0 {name=MS2B
-l=3u
+l=10u
 w=2u
 ng=1
 m=1
@@ -457,7 +455,7 @@ C {lab_pin.sym} 660 -330 0 1 {name=p309 lab=cas}
 C {lab_pin.sym} 620 -360 0 0 {name=p310 lab=n2}
 C {lab_pin.sym} 660 -360 0 1 {name=p311 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -360 0 0 {name=MS3B
-l=3u
+l=10u
 w=2u
 ng=1
 m=1
@@ -468,60 +466,3 @@ C {lab_pin.sym} 860 -390 0 1 {name=p312 lab=s3}
 C {lab_pin.sym} 860 -330 0 1 {name=p313 lab=cas}
 C {lab_pin.sym} 820 -360 0 0 {name=p314 lab=n3}
 C {lab_pin.sym} 860 -360 0 1 {name=p315 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 -160 0 0 {name=MNP
-l=10u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} -220 -160 0 0 {name=p400 lab=rrep}
-C {lab_pin.sym} -180 -160 0 1 {name=p401 lab=vss}
-C {lab_pin.sym} -180 -190 0 1 {name=p402 lab=vbc}
-C {lab_pin.sym} -180 -130 0 1 {name=p403 lab=iref}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 -40 0 0 {name=MST
-l=10u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} -220 -40 0 0 {name=p410 lab=start}
-C {lab_pin.sym} -180 -40 0 1 {name=p411 lab=vss}
-C {lab_pin.sym} -180 -70 0 1 {name=p412 lab=vbc}
-C {lab_pin.sym} -180 -10 0 1 {name=p413 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 80 0 0 {name=MSK
-l=10u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} -220 80 0 0 {name=p414 lab=rrep}
-C {lab_pin.sym} -180 80 0 1 {name=p415 lab=vss}
-C {lab_pin.sym} -180 50 0 1 {name=p416 lab=start}
-C {lab_pin.sym} -180 110 0 1 {name=p417 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 200 0 0 {name=MSC
-l=10u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} -220 200 0 0 {name=p418 lab=start}
-C {lab_pin.sym} -180 200 0 1 {name=p419 lab=vdd}
-C {lab_pin.sym} -180 170 0 1 {name=p420 lab=vdd}
-C {lab_pin.sym} -180 230 0 1 {name=p421 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1420 -680 0 0 {name=CG
-model=cap_cmim
-w=36.0e-6
-l=36.0e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1420 -710 0 1 {name=p422 lab=gref}
-C {lab_pin.sym} 1420 -650 0 1 {name=p423 lab=vdd}

@@ -66,7 +66,7 @@ The specification is the locked set of files signoff/*.limits.toml, copied uncha
 | gm_replica | the core at half scale, diode-connected, on rrep |
 | gm_amp | error amplifier: NMOS pair on rail and rrep, PMOS mirror load, tail from vcm |
 | gm_regulator | replica, amplifier, pass device and a 0.3 pF cap_cmim from the amplifier output to vdd |
-| tune_dac | PMOS mirror array of 1, 2, 4 and 8 units plus a half unit; each branch goes through its own cascode on vbc and then its switch into rrep, the half unit through one cascode from cas; the reference with its cascode beside the cascode-bias stack; an NMOS from the bias stack to the iref pin with its gate on rrep, and a start-up for it; a 2 pF cap_cmim from gref to vdd over the array; code inverters from long units |
+| tune_dac | PMOS mirror array of 1, 2, 4 and 8 units plus a half unit, with switches at the cas end of each stack, one shared cascode into rrep, the reference beside its cascode bias, and code inverters from long units |
 | spoilt_gm | gm_core, gm_regulator and tune_dac laid out whole |
 
 ### Pins of spoilt_gm
