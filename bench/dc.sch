@@ -36,7 +36,6 @@ let gm_ns = 0
 let gm_flat_pct = -1
 let offset_mv = 1e6
 let idd_na = 0
-let iref_pin_v = -1
 let current_plus = 0
 let current_minus = 0
 let current_zero = 0
@@ -58,12 +57,10 @@ foreach direction 1 -1
   if $direction = 1
     meas tran current_at_zero find iout_raw at=10m
     meas tran supply_at_zero find i(Vsupply) at=10m
-    meas tran pin_at_zero find v(iref) at=10m
     meas tran current_step find iout_raw when v(vd)=2m
     let const.current_plus = current_step
     let const.idd_na = -supply_at_zero*1e9
     let const.current_zero = current_at_zero
-    let const.iref_pin_v = pin_at_zero
   else
     meas tran current_step find iout_raw when v(vd)=-2m
     let const.current_minus = current_step
@@ -116,10 +113,7 @@ let gm_75_pct = 100*(gm_75_up/gm_ns - 1)
 * the offset is a few mV at most, where Gm is flat, so it is taken from the
 * current at balance and Gm
 let offset_mv = -current_zero/gm_ns*1e12
-* the iref pin sits one NMOS gate voltage below rrep, which the PTAT
-* source must allow; a pin at or below vss means the bench's source has
-* pulled it past the block
-if gm_flat_pct < 0 | abs(offset_mv) > 150 | iref_pin_v <= 0
+if gm_flat_pct < 0 | abs(offset_mv) > 150
   echo Error: a dc figure was not computed
   quit 1
 end
@@ -128,7 +122,6 @@ echo gm_flat_pct = $&gm_flat_pct
 echo gm_75_pct = $&gm_75_pct
 echo offset_mv = $&offset_mv
 echo idd_na = $&idd_na
-echo iref_pin_v = $&iref_pin_v
 
 * with points = 1, Gm at 75 mV and at balance is taken again from vd held at
 * fixed points 4 mV apart, each for 200 ms (50 ms left 0.1 points of

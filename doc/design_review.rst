@@ -544,3 +544,91 @@ carries a large junction from rail to vdd. In the extraction of gm_core alone
 the same kind of area sits on a dummy whose body is rail, where it does no
 harm. Once the tune array follows the step, that junction alone adds
 about 20 mV to 35 mV to the excursion in the study deck.
+
+Drawn attempts, kept on branch line-step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three drawn forms of a remedy were built, each clean in DRC, LVS and
+extraction (``signoff run signoff/spoilt_gm.toml --only drc,lvs,pex``), and
+are kept as commits on the branch line-step. None is on main: the third holds
+line_step but breaks a binding row and two command benches, as below.
+
+The study decks behind the figures are the step part of the line bench on a
+copy of the extracted netlist, one thread, tt and 27 C unless a corner is
+named; they were run in a scratch folder and are not kept.
+
+1. The pin's device (commit 504c4fe). An NMOS from vbc, the old cascode-bias
+   node, to the iref pin, with its gate on rrep, puts the pin one NMOS gate
+   voltage below rrep, referred to vss, so a vdd step no longer draws the
+   pin's charge through the reference. Each branch got its own cascode on
+   vbc with its switch below it on rrep, so that no on switch has a channel
+   that must follow vdd with its gate at vss, and the reference's series
+   device moved its gate from vss to vbc for the same reason. In the study
+   deck the step fell from 695.9 mV to 43.4 mV with these three edits made to
+   the old netlist (42.9 mV to 43.8 mV at the other corners). Gated on vcm
+   in place of rrep, the pin sat at 47 mV, too low for any sink. The signoff
+   run of the drawn cell gave line_step 61.3 mV to 64.5 mV at the five
+   corners, but two faults showed. First, rrep follows the tune current and
+   the pin follows rrep, so the pin's 1 pF draws its charge through the
+   reference whenever rrep moves, a loop of gain about 2 C_pin / C_gref. At
+   code 15, -40 C the block rang for about 10 ms after start-up, and the line
+   bench's Gm spread over the supply read 39 % to 655 %. Second, with a sink
+   that stops at vss the block does not start: a study deck with such a sink
+   held the rail at 0.224 V and the pin at 0.7 mV for 24 ms, since with rrep
+   at vss the pin's device carries nothing.
+2. Start-up and gref capacitor (commit b25dae2). An NMOS from vbc to vss
+   with its gate on a node start, which a PMOS capacitor lifts with vdd at
+   power-up and an NMOS with its gate on rrep holds at vss once the block
+   runs; neither draws a static current. A 2 pF cap_cmim from gref to vdd
+   over the array (the cmim generator now takes a metal4 bus, so that metal3
+   stays free for the array's lines) brings the loop of item 1 under unity
+   gain. On the branch bench/ptat.spice stops at vss as an NMOS output in
+   weak inversion does; run on main's block, that model made the startup
+   bench stop on a time step too small at the pin (ss, code 15, -40 C), so
+   main keeps the ideal source. In the study deck the step was 58.4 mV to 59.7 mV at the
+   five corners, and the block settled by 3 ms at ss, -40 C, code 15. The
+   signoff run's line bench then gave a Gm spread over the supply of 6.8 % to
+   16.0 % at code 0, 125 C (gm_line_codes, limit 3 %). In study decks at ff,
+   125 C, code 0 the rail rose by 2.1 mV from vdd = 2.7 V to 3.6 V on the old
+   netlist, by 2.8 mV with the pin's device alone, and by 16.4 mV with the
+   branch cascodes and the switches moved onto rrep alone. Lifting the
+   switches' gates 0.3 V above vdd did not remove it, so it is not the
+   channel leakage of an off switch; it grows with vdd - rrep across the off
+   switches' drains, which points at the gate-drain overlap. It was not
+   separated further.
+3. Switches back on the vdd side (commit 66e4aca). The branches returned to
+   two switches in series into one shared cascode, now with its gate on vbc,
+   and the switches were drawn 3 um long in place of 10 um, so their channels
+   take a third of the charge in a step (1.6 um left no room for the lines
+   of n2 and n3). The signoff run of that commit (spec stage; its faults
+   stage was stopped) gave line_step 29.8 mV (ss) to 34.1 mV (ff), with
+   31.1 mV at tt, gm_line_codes 2.29 %, startup at most 3.04 ms, and the iref
+   pin between 0.128 V and 0.613 V over the corners, temperatures and codes.
+   It missed gm_temperature_codes with 17.5 % at ff, code 0, 125 C (limit
+   12 %; 7.75 % on main): Itune at code 0 rose to 0.200 nA from 0.179 nA.
+   Part of that is the start-up NMOS, which leaks 9.4 pA from vbc to vss at
+   ff, 125 C in an operating point of tune_dac alone and so raises the
+   reference current by 3 %; moving its source from vss onto rrep cut that to
+   0.05 pA in the same deck. The rest is the shorter switches. The loop and
+   budget benches also lost their operating point: the block now has more
+   than one DC solution, and the loop bench at tt, -40 C, code 0 landed on
+   one with the rail at 0.98 V and rrep at 1.43 V, so phase_margin and the
+   budget rows were not measured.
+
+What is left to try: the start-up NMOS's source on rrep, longer switches
+where the lines allow, and an operating point for the command benches taken
+from a power-up transient. Until then line_step stays on the pending list.
+
+Estimate of the step with the pin referred to vss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the pin's device in place (the extraction of commit b25dae2), the study
+deck shows gref still within 3 mV of its distance below vdd, while rrep rises
+by 66.6 mV over the 10 us ramp and the rail by 59.1 mV. The extracted wiring
+couples rrep to nodes that follow vdd by about 38 fF (9.5 fF to vdd, 8.7 fF
+and 8.8 fF to b0 and b2, 4.7 fF to vbc, 2.0 fF to cas and 4.3 fF to the
+rest), which carries 38 fF x 0.9 V / 10 us = 3.4 nA into rrep during the
+ramp, beside the 2.0 nA of the tune current at mid code. Were rrep to follow
+at once, at 76.4 mV per factor of e in its current, it would rise by
+76.4 mV x ln(1 + 3.4 / 2.0) = 76 mV. The study deck's 66.6 mV is below that,
+as it must be, since rrep's own capacitance to vss takes part of the current.
