@@ -19,7 +19,6 @@ RREP = 0.7
 
 DECK = """* tune current of tune_dac, {label}
 .lib {models}/cornerMOShv.lib mos_{corner}
-.lib {models}/cornerCAP.lib cap_typ
 .temp {temp}
 .include {netlist}
 vdd vdd 0 {vdd}
