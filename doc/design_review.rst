@@ -574,7 +574,8 @@ named; they were run in a scratch folder and are not kept.
    code 15, -40 C the block rang for about 10 ms after start-up, and the line
    bench's Gm spread over the supply read 39 % to 655 %. Second, with a sink
    that stops at vss the block does not start: a study deck with such a sink
-   held the rail at 0.224 V and the pin at 0.7 mV for 24 ms, since with rrep
+   held the rail at 0.224 V and the pin at 0.7 mV through the 20 ms before
+   its step, since with rrep
    at vss the pin's device carries nothing.
 2. Start-up and gref capacitor (commit b25dae2). An NMOS from vbc to vss
    with its gate on a node start, which a PMOS capacitor lifts with vdd at
@@ -587,8 +588,8 @@ named; they were run in a scratch folder and are not kept.
    bench stop on a time step too small at the pin (ss, code 15, -40 C), so
    main keeps the ideal source. In the study deck the step was 58.4 mV to 59.7 mV at the
    five corners, and the block settled by 3 ms at ss, -40 C, code 15. The
-   signoff run's line bench then gave a Gm spread over the supply of 6.8 % to
-   16.0 % at code 0, 125 C (gm_line_codes, limit 3 %). In study decks at ff,
+   signoff run's line bench then gave a Gm spread over the supply of up to
+   16.0 % (ff) at code 0, 125 C (gm_line_codes, limit 3 %). In study decks at ff,
    125 C, code 0 the rail rose by 2.1 mV from vdd = 2.7 V to 3.6 V on the old
    netlist, by 2.8 mV with the pin's device alone, and by 16.4 mV with the
    branch cascodes and the switches moved onto rrep alone. Lifting the
@@ -617,13 +618,19 @@ named; they were run in a scratch folder and are not kept.
 
 What is left to try: the start-up NMOS's source on rrep, longer switches
 where the lines allow, and an operating point for the command benches taken
-from a power-up transient. Until then line_step stays on the pending list.
+from a power-up transient. The first does not reach far alone: in study
+decks at ff, 125 C, code 0, vdd = 3.3 V the rail sat at 0.3423 V on the old
+netlist, 0.3539 V on that of commit 66e4aca and 0.3514 V with the start-up
+NMOS's source moved onto rrep, so most of the rise in Itune there comes from
+the shorter switches; switches long enough to leak no more than the 10 um
+ones bring back the charge of their channels, which grows with their
+length. Until then line_step stays on the pending list.
 
 Estimate of the step with the pin referred to vss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the pin's device in place (the extraction of commit b25dae2), the study
-deck shows gref still within 3 mV of its distance below vdd, while rrep rises
+deck shows gref still within 6 mV of its distance below vdd, while rrep rises
 by 66.6 mV over the 10 us ramp and the rail by 59.1 mV. The extracted wiring
 couples rrep to nodes that follow vdd by about 38 fF (9.5 fF to vdd, 8.7 fF
 and 8.8 fF to b0 and b2, 4.7 fF to vbc, 2.0 fF to cas and 4.3 fF to the
