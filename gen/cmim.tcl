@@ -235,9 +235,11 @@ spevra::generator cmim {params} {
     if {$bus ni {m3 m4}} {
         spevra::fail cmim "argument bus: '$bus' is neither m3 nor m4"
     }
-    set bus_nets [expr {[llength $bottoms] + ($tie ne $top)}]
-    if {$bus eq "m4" && $bus_nets != 1} {
-        spevra::fail cmim "argument bus: a metal4 bus serves one net, not $bus_nets"
+    # the nets of the buses, the bottoms and the dummies' tie where it is
+    # not the top net
+    set bus_nets [concat $bottoms [expr {$tie ne $top ? [list $tie] : {}}]]
+    if {$bus eq "m4" && [llength $bus_nets] != 1} {
+        spevra::fail cmim "argument bus: a metal4 bus serves one net, not [llength $bus_nets]"
     }
 
     # placement
@@ -307,7 +309,6 @@ spevra::generator cmim {params} {
     spevra::new_cell $name
 
     # units and dummies
-    set nets [concat $bottoms [expr {$tie ne $top ? [list $tie] : {}}]]
     set units {}
     set highest {}
     for {set r 0} {$r < $rows} {incr r} {
@@ -340,7 +341,7 @@ spevra::generator cmim {params} {
         }
     }
 
-    set ports [spevra::cmim_buses $nets $highest $trunks $pitch_x $channel $bus]
+    set ports [spevra::cmim_buses $bus_nets $highest $trunks $pitch_x $channel $bus]
     lassign [spevra::cmim_straps $rows $pitch_y [expr {$m + $size / 2.0}] $width] first last
     set half [expr {$spevra::strap_width / 2.0}]
     dict set ports $top [list m7 [expr {-$spevra::strap_width}] [expr {$first - $half}] 0 [expr {$first + $half}]]
@@ -358,7 +359,7 @@ spevra::generator cmim {params} {
     for {set r 0} {$r < $core_rows} {incr r} {
         lappend layout [lrange $labels [expr {$r * $core_columns}] [expr {($r + 1) * $core_columns - 1}]]
     }
-    set bottom_y [spevra::snap [expr {-0.95 - ([llength $nets] - 1) * $spevra::bus_pitch}]]
+    set bottom_y [spevra::snap [expr {-0.95 - ([llength $bus_nets] - 1) * $spevra::bus_pitch}]]
     set spevra::geometry($name) [dict create unit $size weights $weights \
         grid [list $columns $rows] core [list $core_columns $core_rows] layout $layout \
         pitch [list $pitch_x $pitch_y] channel $channel units $units centre [list $core_x $core_y] \

@@ -85,6 +85,23 @@ must_equal "tie trunks in the ring columns" [lindex [spevra::geometry $cell trun
 # tie bus beside one bottom net must fail, as must a layer it does not know
 set cell [spevra::cmim {name m4_cmim unit 10 weights {2} dummies 0 top t bottoms {vdd} bus m4}]
 must_equal "metal4 bus port" [lindex [spevra::geometry $cell {ports vdd}] 0] m4
+
+# what a cell draws on a layer, as magic's selection of it over the cell
+proc drawn_on {cell layer} {
+    load $cell
+    select top cell
+    expand
+    select clear
+    select area $layer
+    set found [lindex [what -list] 0]
+    select clear
+    return $found
+}
+must_equal "metal4 bus leaves metal3 free" [drawn_on m4_cmim m3] {}
+must_equal "metal4 bus draws no via3" [drawn_on m4_cmim via3] {}
+set cell [spevra::cmim {name m3bus_cmim unit 10 weights {2} dummies 0 top t bottoms {vdd}}]
+must_equal "metal3 bus draws metal3" [drawn_on m3bus_cmim m3] metal3
+must_equal "metal3 bus draws via3" [drawn_on m3bus_cmim via3] via3
 must_fail "metal4 bus for two nets" {spevra::cmim {name m4two_cmim weights {1 1} bus m4}} "*argument bus: a metal4 bus serves one net, not 2*"
 must_fail "metal4 bus beside a tie bus" {spevra::cmim {name m4tie_cmim weights {1} bottoms {a} tie vss bus m4}} "*argument bus: a metal4 bus serves one net, not 2*"
 must_fail "bus on metal2" {spevra::cmim {name m2_cmim weights {1} bus m2}} "*argument bus: 'm2' is neither m3 nor m4*"

@@ -4,7 +4,7 @@ The generators are signed off on their own through example cells, drawn at two o
 
 ## Example cells
 
-Every cell that holds MOS devices sits inside a guard ring drawn with the ring generator around the generator's cell, and the dummies' gates and the mirror taps reach onto that ring. The ports of such a cell are labelled in the top cell, on metal3 lines for the devices and on the ring's lower left corner for the ring net. The cmim cells are the generator's own cells, with their bottom plates on metal3 buses and the top plate on topmetal2. With `bus m4` the generator puts the bus of a single bottom net on metal4 instead, with no via to metal3, which leaves metal3 free for the lines of a cell under the array; it refuses a second bus net (tests/test_cmim.tcl). No example cell uses it; the drawn attempt at line_step on branch line-step does.
+Every cell that holds MOS devices sits inside a guard ring drawn with the ring generator around the generator's cell, and the dummies' gates and the mirror taps reach onto that ring. The ports of such a cell are labelled in the top cell, on metal3 lines for the devices and on the ring's lower left corner for the ring net. The cmim cells are the generator's own cells, with their bottom plates on metal3 buses and the top plate on topmetal2. With `bus m4` the generator puts the bus of a single bottom net on metal4 instead, with no via to metal3, which leaves metal3 free for the lines of a cell under the array; it refuses a second bus net (tests/test_cmim.tcl). No example cell uses it; the drawn attempt at line_step in commit b25dae2 (kept on branch line-step) does.
 
 | Cell | Generator | Drawn |
 |---|---|---|
