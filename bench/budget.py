@@ -6,7 +6,7 @@ from string import Template
 
 from loop import simulate as loop_simulate
 from loop import (BENCH_NETS, bench_main, MID_CODE, MOS_MODELS, NGSPICE_ERROR, LoopError, cell_block, find_pass_units,
-                  read_element, read_statements, subckt_ports, tune_code, words)
+                  power_up, power_up_include, read_element, read_statements, subckt_ports, tune_code, words)
 
 TEMPLATE = Path(__file__).resolve().parent / "budget_bench.spice"
 
@@ -292,7 +292,7 @@ def write_deck(folder, cell, text, ports, header, root, code):
     deck = folder / "budget.spice"
     deck.write_text(Template(TEMPLATE.read_text()).substitute(
         header=Path(header).resolve(), netlist=netlist.resolve(), root=Path(root).resolve(), code=code,
-        instance=bench_instance(cell, ports), run=RUN))
+        instance=bench_instance(cell, ports), run=RUN, power_up=power_up_include(folder)))
     return deck
 
 
@@ -377,6 +377,7 @@ def run_bench(netlist, header, folder, root, cell, code=MID_CODE):
         raise BudgetError(f"header {header} is missing")
     text, ports, meters, tail_meters = insert_ammeters(netlist.read_text(errors="replace"), cell)
     deck = write_deck(folder, cell, text, ports, header, root, code)
+    power_up(deck)
     simulate(deck)
     figures, rows = budget_figures(read_operating_point(Path(folder) / RUN), meters, tail_meters)
     write_device_table(folder, rows)

@@ -3,6 +3,7 @@
 .include "$netlist"
 .include "$root/bench/ptat.spice"
 .include "$root/bench/code_register.spice"
+$power_up
 .param code=$code
 
 vsupply vdd 0 {vdd}
@@ -19,17 +20,18 @@ voutn outn out_hold 0
 * nanoamp bias currents and moves the operating point. rshunt is needed for
 * the operating point to converge at sf, 27 C; its resistor on vdd draws at
 * most 3.6 fA that no ammeter sees, far below the 0.1 % sum check
-.options abstol=1e-15 reltol=1e-6 gmin=1e-15 rshunt=1e15
+* itl1: the operating point starts from the power-up's .nodeset, and the
+* devices' inner nodes, which no .nodeset reaches, take more than the
+* default 100 iterations to follow; with fewer the solver fell back on gmin
+* stepping and landed on a state that draws 2.3 uA (ff, code 15, -40 C).
+* gminsteps, srcsteps: so that the operating point is the power-up's state
+* or no operating point at all. method: the power-up run, as in the
+* whole-block benches
+.options abstol=1e-15 reltol=1e-6 gmin=1e-15 rshunt=1e15 itl1=1000 itl2=1000 gminsteps=0 srcsteps=0 method=gear
 
 .control
 set num_threads=1
 set filetype=ascii
-* the operating point is the end of a 10 ms transient from all nodes at 0 V
-* with the supplies on, as the block starts; the solver's own first steps
-* can land on a state of the self-biased tune reference in which the rail
-* does not follow the replica (tt, code 0, -40 C: rail 0.78 V, replica
-* 1.41 V), and 10 ms is the time by which the dc bench has the block settled
-optran 0 0 0 20u 10m 0
 op
 write $run all
 .endc

@@ -31,6 +31,29 @@ VOLTAGE_RUN = "loop_voltage.raw"
 CURRENT_RUN = "loop_current.raw"
 PROBE_VECTORS = (f"v({AMP_NET})", "i(vprobe)")
 
+# power-up run: the operating point solver, started from nothing, can land on
+# a state of the self-biased tune reference in which the rail does not follow
+# the replica (tt, code 0, -40 C: rail 0.78 V, replica 1.41 V). So each bench
+# first ramps vdd from 0 V in 1 ms, as the dc bench does, and every node's
+# voltage at 10 ms, by when the dc bench has the block settled, is written as
+# a .nodeset, from which the operating point of the bench is then solved.
+# Only the last 20 us are kept, and the step is held to 20 us, since the
+# default largest step of a run that keeps 20 us would be 0.4 us
+POWER_UP_DECK = "power_up.spice"
+POWER_UP_RUN = "power_up.raw"
+POWER_UP_LOG = "power_up.log"
+NODESET = "power_up_nodeset.spice"
+SUPPLY_LINE = "vsupply vdd 0 {vdd}"
+RAMP_LINE = "vsupply vdd 0 PWL(0 0 1m {vdd})"
+POWER_UP_CONTROL = """.control
+set num_threads=1
+set filetype=ascii
+tran 20u 10m 9.98m 20u
+write {run}
+.endc
+.end
+"""
+
 # fewest words after the name of each element that is not a device
 LEAST_WORDS = {"b": 3, "c": 3, "d": 3, "e": 4, "f": 4, "g": 4, "h": 4, "i": 2, "l": 3, "q": 4, "r": 3, "v": 2}
 
@@ -247,6 +270,91 @@ def bench_instance(cell, split):
     return f"xdut {' '.join(nets)} {cell}"
 
 
+# the bench deck up to its control block, with vdd ramped and no .nodeset
+def write_power_up_deck(deck):
+    deck = Path(deck)
+    head, found, _ = deck.read_text().partition("\n.control")
+    if not found:
+        raise LoopError(f"{deck.name} has no .control block")
+    include = f'.include "{(deck.parent / NODESET).resolve()}"'
+    supply = [line for line in head.splitlines() if line.strip() == SUPPLY_LINE]
+    if len(supply) != 1 or include not in head.splitlines():
+        raise LoopError(f"{deck.name} holds no line '{SUPPLY_LINE}' or no include of {NODESET}, "
+                        "so vdd can't be ramped for its power-up run")
+    lines = ["* power-up run of " + deck.name + ": vdd ramps from 0 V in 1 ms"]
+    for line in head.splitlines():
+        if line == include:
+            continue
+        lines.append(RAMP_LINE if line.strip() == SUPPLY_LINE else line)
+    start = deck.parent / POWER_UP_DECK
+    start.write_text("\n".join(lines) + "\n" + POWER_UP_CONTROL.format(run=POWER_UP_RUN))
+    return start
+
+
+# every node voltage at the last point of a transient raw file
+def read_final_voltages(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"ngspice wrote no {path.name}")
+    lines = path.read_text(errors="replace").splitlines()
+    fields = {}
+    for index, line in enumerate(lines):
+        label, _, value = line.partition(":")
+        if label in ("Plotname", "Flags", "No. Variables", "No. Points"):
+            fields[label] = value.strip()
+        if label in ("Variables", "Values"):
+            fields[label] = index
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        table = [line.split() for line in lines[fields["Variables"] + 1:fields["Variables"] + 1 + count]]
+        names = [row[1] for row in table]
+        kinds = [row[2] for row in table]
+        values = " ".join(lines[fields["Values"] + 1:]).split()
+    except (KeyError, ValueError, IndexError):
+        raise LoopError(f"{path.name} is not an ASCII raw file") from None
+    if fields.get("Plotname") != "Transient Analysis" or fields.get("Flags") != "real" or names[:1] != ["time"]:
+        raise LoopError(f"{path.name} holds no transient analysis")
+    if len(values) != points * (count + 1) or points < 1 or len(names) != count:
+        raise LoopError(f"{path.name} holds {len(values)} words, not {points} points of {count} vectors")
+    last = values[(points - 1) * (count + 1) + 1:points * (count + 1)]
+    voltages = {}
+    for name, kind, value in zip(names, kinds, last):
+        if kind != "voltage":
+            continue
+        # ngspice writes a top-level node as v(a) and a node inside an
+        # instance as xdut.a
+        name = re.sub(r"^v\((.*)\)$", r"\1", name)
+        try:
+            voltages[name] = float(value)
+        except ValueError:
+            raise LoopError(f"{path.name} holds a value that is not a number: {name} = {value}") from None
+    if not voltages:
+        raise LoopError(f"{path.name} holds no node voltage")
+    return voltages
+
+
+def write_nodeset(folder, voltages):
+    lines = [f"* node voltages at the end of {POWER_UP_RUN}, written by bench/loop.py"]
+    lines += [f".nodeset v({name})={value:.9g}" for name, value in sorted(voltages.items())]
+    path = Path(folder) / NODESET
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# runs the power-up and leaves the .nodeset file that the bench deck includes
+def power_up(deck):
+    deck = Path(deck)
+    (deck.parent / NODESET).unlink(missing_ok=True)
+    start = write_power_up_deck(deck)
+    simulate(start, outputs=(POWER_UP_RUN,), log_name=POWER_UP_LOG)
+    return write_nodeset(deck.parent, read_final_voltages(deck.parent / POWER_UP_RUN))
+
+
+def power_up_include(folder):
+    return f'.include "{(Path(folder) / NODESET).resolve()}"'
+
+
 def write_deck(folder, cell, split, header, root, code):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -259,7 +367,8 @@ def write_deck(folder, cell, split, header, root, code):
     deck.write_text(Template(TEMPLATE.read_text()).substitute(
         header=Path(header).resolve(), netlist=netlist.resolve(), root=Path(root).resolve(), code=code,
         instance=bench_instance(cell, split), amp=AMP_NET, gate=GATE_NET, points=POINTS_PER_DECADE,
-        start=f"{START_HZ:g}", stop=f"{STOP_HZ:g}", voltage_run=VOLTAGE_RUN, current_run=CURRENT_RUN))
+        start=f"{START_HZ:g}", stop=f"{STOP_HZ:g}", voltage_run=VOLTAGE_RUN, current_run=CURRENT_RUN,
+        power_up=power_up_include(folder)))
     return deck
 
 
@@ -391,6 +500,7 @@ def run_bench(netlist, header, folder, root, cell, code=MID_CODE):
         raise LoopError(f"header {header} is missing")
     split = split_pass_gate(netlist.read_text(errors="replace"), cell)
     deck = write_deck(folder, cell, split, header, root, code)
+    power_up(deck)
     simulate(deck)
     return loop_figures(*read_runs(folder))
 

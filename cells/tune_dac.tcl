@@ -5,8 +5,7 @@ set well_gap 3.0
 set logic_x -18.0
 set bias_x -2.5
 set cascode_x 40.0
-set pin_x 37.0
-set pin_l 5.6
+set pin_x 33.0
 set kill_x 41.0
 set kick_x 42.0
 set hold_x 16.5
@@ -115,17 +114,17 @@ set cascode [spevra::row [concat [list name tune_cascode device pmos gates {vbc 
 # the pin's device: an NMOS from vbc to iref with its gate on rrep, so that
 # the iref pin sits one NMOS gate voltage below rrep, referred to vss; a vdd
 # step then moves no charge through the reference from the pin's capacitance.
-# Beside it the start-up device, two units in series from vbc to vss with
-# their gates on start: a block with no current has rrep at vss and so no
-# current through the pin's device, and a sink that stops at vss can't start
-# it. Two units in series leak less from vbc at 125 C once start is held at
-# vss than one did; with its source on rrep the device would join the
-# reference's nets to the replica's. The row's devices are 5.6 um long so
-# that the three fit beside the inverters
-set pin_regions {iref vbc "" vss}
-set pin_row [spevra::row [concat [list name tune_pin device nmos gates {rrep start start} \
-    regions $pin_regions sides {top top top} tracks {iref vbc} tie vss l $pin_l] \
-    [reach_for $pin_x [spevra::row_span 3 $pin_regions $pin_l] $right_edge]]]
+# Beside it the start-up device, one unit from vbc to vss with its gate on
+# start: a block with no current has rrep at vss and so no current through
+# the pin's device, and a sink that stops at vss can't start it. Two units in
+# series left their middle node to float: the power-up pulled it below vss
+# through their gates, and the pair then fed the reference for far longer
+# than the 10 ms by which the block must settle. With its source on rrep
+# the device would join the reference's nets to the replica's
+set pin_regions {iref vbc vss}
+set pin_row [spevra::row [concat [list name tune_pin device nmos gates {rrep start} \
+    regions $pin_regions sides {top top} tracks {iref vbc} tie vss] \
+    [reach_for $pin_x [spevra::row_span 2 $pin_regions] $right_edge]]]
 
 # start is lifted with vdd at power-up through the PMOS capacitor to vdd and
 # held at vss by the NMOS with its gate on rrep once the block runs; neither

@@ -545,13 +545,15 @@ the same kind of area sits on a dummy whose body is rail, where it does no
 harm. Once the tune array follows the step, that junction alone adds
 about 20 mV to 35 mV to the excursion in the study deck.
 
-Drawn attempts, kept on branch line-step
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Drawn attempts
+~~~~~~~~~~~~~~
 
-Three drawn forms of a remedy were built, each clean in DRC, LVS and
-extraction (``signoff run signoff/spoilt_gm.toml --only drc,lvs,pex``), and
-are kept as commits on the branch line-step. None is on main: the third holds
-line_step but breaks a binding row and two command benches, as below.
+Four drawn forms of a remedy were built, each clean in DRC, LVS and
+extraction (``signoff run signoff/spoilt_gm.toml --only drc,lvs,pex``). The
+first three are kept as commits on the branch line-step and are not the tune
+array of main: the third holds line_step but breaks a binding row and two
+command benches, as below. The fourth, under The tune array with narrow
+switches below, is the tune array of main.
 
 The study decks behind the figures are the step part of the line bench on a
 copy of the extracted netlist, one thread, tt and 27 C unless a corner is
@@ -616,15 +618,7 @@ named; they were run in a scratch folder and are not kept.
    one with the rail at 0.98 V and rrep at 1.43 V, so phase_margin and the
    budget rows were not measured.
 
-What is left to try: the start-up NMOS's source on rrep, longer switches
-where the lines allow, and an operating point for the command benches taken
-from a power-up transient. The first does not reach far alone: in study
-decks at ff, 125 C, code 0, vdd = 3.3 V the rail sat at 0.3423 V on the old
-netlist, 0.3539 V on that of commit 66e4aca and 0.3514 V with the start-up
-NMOS's source moved onto rrep, so most of the rise in Itune there comes from
-the shorter switches; switches long enough to leak no more than the 10 um
-ones bring back the charge of their channels, which grows with their
-length. Until then line_step stays on the pending list.
+@@FOURTH@@
 
 Estimate of the step with the pin referred to vss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -205,8 +205,9 @@ def test_script_prints_figures():
     assert branches == pytest.approx(printed["idd_na"], rel=1e-4)
     deck = (folder / "budget.spice").read_text()
     assert ".param code=8" in deck
-    # the operating point comes from the start-up transient, right before op
-    assert "optran 0 0 0 20u 10m 0\nop\n" in deck
+    # the operating point starts from the node voltages of the power-up run
+    assert budget.power_up_include(folder) in deck
+    assert (folder / "power_up_nodeset.spice").read_text().count(".nodeset v(") > 3
     table = (folder / "budget_devices.txt").read_text().splitlines()
     assert table[0] == "device terminal branch current_na"
     assert any(line.startswith("X13 drain tail ") for line in table)

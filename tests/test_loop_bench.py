@@ -246,6 +246,126 @@ def test_cut_raw_file_fails():
         loop.read_raw(folder / "run.raw", loop.PROBE_VECTORS)
 
 
+# power-up run
+
+TRAN_RAW = """Title: * power-up
+Date: now
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(rail)\tvoltage
+\t2\txdut.xdac_gref\tvoltage
+\t3\tvsupply#branch\tcurrent
+Values:
+ 0\t9.98e-03
+\t1.01
+\t2.80
+\t-7.0e-09
+ 1\t1.00e-02
+\t1.02
+\t2.81
+\t-7.1e-09
+"""
+
+
+def test_final_voltages_are_read():
+    folder = scratch("final_voltages")
+    (folder / "power_up.raw").write_text(TRAN_RAW)
+    voltages = loop.read_final_voltages(folder / "power_up.raw")
+    assert voltages == {"rail": 1.02, "xdut.xdac_gref": 2.81}
+    loop.write_nodeset(folder, voltages)
+    assert (folder / loop.NODESET).read_text().splitlines()[1:] == [
+        ".nodeset v(rail)=1.02", ".nodeset v(xdut.xdac_gref)=2.81"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Plotname: Transient Analysis", "Plotname: AC Analysis", "holds no transient analysis"),
+    ("No. Points: 2", "No. Points: 3", "holds 10 words, not 3 points"),
+    ("\t2.81\n", "\tnan_x\n", "not a number: xdut.xdac_gref = nan_x"),
+    ("Values:", "Valeurs:", "is not an ASCII raw file"),
+    ("v(rail)\tvoltage", "v(rail)\tcurrent", None),
+])
+def test_garbled_power_up_raw_fails(old, new, message):
+    folder = scratch("garbled_power_up")
+    assert old in TRAN_RAW
+    (folder / "power_up.raw").write_text(TRAN_RAW.replace(old, new))
+    if message is None:
+        # a raw file whose only other vector is no voltage still holds gref
+        assert loop.read_final_voltages(folder / "power_up.raw") == {"xdut.xdac_gref": 2.81}
+        return
+    with pytest.raises(loop.LoopError, match=message):
+        loop.read_final_voltages(folder / "power_up.raw")
+
+
+def test_missing_power_up_raw_fails():
+    with pytest.raises(loop.LoopError, match="ngspice wrote no power_up.raw"):
+        loop.read_final_voltages(scratch("no_power_up") / "power_up.raw")
+
+
+def test_raw_without_voltages_fails():
+    folder = scratch("no_voltages")
+    text = TRAN_RAW.replace("v(rail)\tvoltage", "v(rail)\tcurrent").replace("xdac_gref\tvoltage", "xdac_gref\tcurrent")
+    (folder / "power_up.raw").write_text(text)
+    with pytest.raises(loop.LoopError, match="holds no node voltage"):
+        loop.read_final_voltages(folder / "power_up.raw")
+
+
+def bistable_deck(folder):
+    body = (CASES / "loop_bistable.spice").read_text()
+    deck = folder / "bistable.spice"
+    deck.write_text(body.replace("vsupply vdd 0 {vdd}\n", "vsupply vdd 0 {vdd}\n" + loop.power_up_include(folder)
+                                 + "\n") + ".control\nop\nprint v(a) v(y)\n.endc\n.end\n")
+    return deck
+
+
+def printed_voltages(log):
+    found = {}
+    for line in Path(log).read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in ("v(a)", "v(y)") and words[1] == "=":
+            found[words[0]] = float(words[2])
+    return found
+
+
+def test_power_up_deck_ramps_vdd_and_drops_the_nodeset():
+    folder = scratch("power_up_deck")
+    start = loop.write_power_up_deck(bistable_deck(folder))
+    text = start.read_text()
+    assert "vsupply vdd 0 PWL(0 0 1m {vdd})" in text and "vsupply vdd 0 {vdd}\n" not in text
+    assert loop.NODESET not in text
+    assert "tran 20u 10m 9.98m 20u" in text and "write power_up.raw" in text
+
+
+@pytest.mark.parametrize("old, message", [
+    ("vsupply vdd 0 {vdd}\n", "holds no line 'vsupply vdd 0 {vdd}'"),
+    (".control\n", "has no .control block"),
+])
+def test_power_up_deck_needs_supply_and_control(old, message):
+    folder = scratch("power_up_bad")
+    deck = bistable_deck(folder)
+    deck.write_text(deck.read_text().replace(old, "* gone\n", 1))
+    with pytest.raises(loop.LoopError, match=message):
+        loop.write_power_up_deck(deck)
+
+
+# the operating point from nothing is the balance point; from the power-up
+# it is the state the ramp leaves, a low and y high
+def test_power_up_picks_the_state_a_ramp_leaves():
+    folder = scratch("bistable")
+    deck = bistable_deck(folder)
+    (folder / loop.NODESET).write_text("* none\n")
+    loop.simulate(deck, outputs=(), log_name="plain.log")
+    plain = printed_voltages(folder / "plain.log")
+    assert plain["v(a)"] == pytest.approx(0.5, abs=1e-3) and plain["v(y)"] == pytest.approx(0.5, abs=1e-3)
+    loop.power_up(deck)
+    loop.simulate(deck, outputs=(), log_name="started.log")
+    started = printed_voltages(folder / "started.log")
+    assert started["v(a)"] < 0.01 and started["v(y)"] > 0.99
+
+
 # known loop in ngspice
 
 def two_pole_by_hand():
@@ -292,10 +412,10 @@ def closed_loop_peak(folder, unity):
     bench = (folder / "loop.spice").read_text().split(".control")[0]
     bench = bench.replace("vprobe loop_amp loop_gate dc 0 ac 1", "vprobe loop_amp loop_gate dc 0")
     bench = bench.replace("iprobe 0 loop_amp dc 0 ac 0", "iprobe 0 loop_amp dc 0\nirail 0 rail dc 0 ac 1")
-    # the same operating point as the loop bench's, from its start-up transient
+    # the bench part of the deck includes the power-up's .nodeset, so the
+    # closed loop is solved at the loop bench's operating point
     (folder / "closed.spice").write_text(bench + f""".control
 set num_threads=1
-optran 0 0 0 20u 10m 0
 ac dec 400 {unity / 3:g} {unity * 3:g}
 let response = abs(v(rail))
 meas ac peak max response
@@ -358,8 +478,10 @@ def test_script_prints_figures():
     deck = (folder / "loop.spice").read_text()
     assert ".param code=15" in deck
     assert f'.include "{ROOT}/bench/ptat.spice"' in deck
-    # the operating point comes from the start-up transient, right before op
-    assert "optran 0 0 0 20u 10m 0\nop\n" in deck
+    # the operating point starts from the node voltages of the power-up run
+    assert loop.power_up_include(folder) in deck
+    assert (folder / loop.NODESET).read_text().count(".nodeset v(") > 3
+    assert "vsupply vdd 0 PWL(0 0 1m {vdd})" in (folder / loop.POWER_UP_DECK).read_text()
 
 
 def test_script_fails_without_pass_device():

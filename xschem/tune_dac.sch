@@ -469,7 +469,7 @@ C {lab_pin.sym} 860 -330 0 1 {name=p313 lab=cas}
 C {lab_pin.sym} 820 -360 0 0 {name=p314 lab=n3}
 C {lab_pin.sym} 860 -360 0 1 {name=p315 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 -160 0 0 {name=MNP
-l=5.6u
+l=10u
 w=2u
 ng=1
 m=1
@@ -481,7 +481,7 @@ C {lab_pin.sym} -180 -160 0 1 {name=p401 lab=vss}
 C {lab_pin.sym} -180 -190 0 1 {name=p402 lab=vbc}
 C {lab_pin.sym} -180 -130 0 1 {name=p403 lab=iref}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 -40 0 0 {name=MST
-l=5.6u
+l=10u
 w=2u
 ng=1
 m=1
@@ -491,19 +491,7 @@ spiceprefix=X
 C {lab_pin.sym} -220 -40 0 0 {name=p410 lab=start}
 C {lab_pin.sym} -180 -40 0 1 {name=p411 lab=vss}
 C {lab_pin.sym} -180 -70 0 1 {name=p412 lab=vbc}
-C {lab_pin.sym} -180 -10 0 1 {name=p413 lab=start_mid}
-C {sg13g2_pr/sg13_hv_nmos.sym} -60 -40 0 0 {name=MST2
-l=5.6u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} -80 -40 0 0 {name=p430 lab=start}
-C {lab_pin.sym} -40 -40 0 1 {name=p431 lab=vss}
-C {lab_pin.sym} -40 -70 0 1 {name=p432 lab=start_mid}
-C {lab_pin.sym} -40 -10 0 1 {name=p433 lab=vss}
+C {lab_pin.sym} -180 -10 0 1 {name=p413 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 80 0 0 {name=MSK
 l=10u
 w=2u
