@@ -22,6 +22,8 @@ GROUPS = [
     ("tune switches", r"tune_switch\d+"),
     ("tune bias and cascode", r"tune_(bias|cascode)"),
     ("code inverters", r"tune_inv_[np]\d+"),
+    ("tune pin device and start-up", r"tune_(pin|kill|kick)"),
+    ("tune gref capacitor", r"tune_hold"),
 ]
 
 

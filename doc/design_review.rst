@@ -428,7 +428,9 @@ Rail against a supply step
 --------------------------
 
 The line_step row steps vdd from 2.7 V to 3.6 V in 10 us at mid code, with
-1 pF from the iref pin to vss. The rail then rises by 694.7 mV at tt,
+1 pF from the iref pin to vss. With the tune array as first signed off
+(commit b21c3e7; the figures of this section up to Drawn attempts are of
+that array), the rail then rose by 694.7 mV at tt,
 702.1 mV at ss, 688.0 mV at ff, 696.4 mV at sf and 693.2 mV at fs, all at
 27 C (``signoff sim signoff/spoilt_gm.toml line --corner CORNER --samples 0``),
 about seven times the limit.
@@ -618,7 +620,122 @@ named; they were run in a scratch folder and are not kept.
    one with the rail at 0.98 V and rrep at 1.43 V, so phase_margin and the
    budget rows were not measured.
 
-@@FOURTH@@
+The tune array with narrow switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fourth form keeps what the third kept (the pin's device, the start-up
+NMOS from vbc to vss, the 2 pF cap_cmim from gref to vdd, two switches in
+series into one shared cascode on vbc) and draws the switches 1.3 um wide and
+5 um long, one row for each branch, two rows side by side. An on switch's
+channel, with its gate at vss, must rise with vdd, and the charge that takes
+grows with W L; an off switch's leakage grows with W / L. Their product goes
+as W squared, so a narrow switch helps both, and 1.3 um is the least width
+that holds a row's two tracks (three tracks, as in the rows of two branches
+before, need 1.9 um).
+
+Study decks on the extraction of commit 66e4aca, with the switches' W and L
+edited in the netlist and the start-up NMOS's source moved onto rrep, gave the
+step at tt, 27 C, mid code and the rail at ff, 125 C, code 0, vdd = 3.3 V
+(0.3423 V on the tune array as first signed off):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch W x L (um)
+     - Step (mV)
+     - Rail at ff, 125 C, code 0 (V)
+   * - 2 x 3 (commit 66e4aca)
+     - 31.0
+     - 0.3514
+   * - 2 x 5
+     - 58.5
+     - 0.3462
+   * - 2 x 10
+     - 106.9
+     - 0.3425
+   * - 0.5 x 3
+     - 36.4
+     - 0.3383
+   * - 0.5 x 5
+     - 33.6
+     - 0.3364
+   * - 1.3 x 4
+     - 31.2
+     - 0.3431
+   * - 1.3 x 5
+     - 35.6
+     - 0.3417
+   * - 1.3 x 6
+     - 44.8
+     - 0.3408
+
+Two other forms were tried and dropped. Switches on the source side of the
+units (each branch's units on their own source net, fed from vdd through the
+switches, all drains on cas) took the step to 42.3 mV, but put every unit's
+drain on cas, reverse-biased against the well: the junction leakage at the
+gate edge, which the drawn areas do not set, lifted the rail at ff, 125 C,
+code 0 to 0.3713 V. A start-up of two NMOS in series from vbc to vss left
+their middle node to float; the power-up pulled it about 0.1 V below vss
+through their gates, so that both conducted and fed the reference long after
+10 ms. The drawn start-up is one NMOS from vbc to vss; with its source on rrep
+it leaked least (rail 0.3418 V in the study deck against 0.3446 V), but it
+then joins the reference's nets to the replica's, and the budget bench can no
+longer tell the two branches apart.
+
+The loop and budget benches needed an operating point that is the block's
+own after power-up. From nothing, ngspice's solver landed on other states:
+at tt, -40 C, code 0 one with the rail at 0.78 V and the replica at 1.41 V,
+and at ff, -40 C, code 15 one that draws 2.3 uA from vdd. ngspice's
+transient operating point (optran) stopped on a time step too small at some
+corners. The benches now first ramp vdd from 0 V in 1 ms, as the dc bench
+does, and write every node's voltage at 10 ms as a .nodeset; the operating
+point is then solved from there with 1000 iterations and no gmin or source
+stepping, so that it is the power-up's state or none. The devices' inner
+nodes take no .nodeset, and with the default 100 iterations the solver fell
+back on gmin stepping and left the power-up's state. A test case of two
+inverters back to back, whose operating point from nothing is the balance
+point, shows the power-up's state taken instead.
+
+Signoff run of this form: ``signoff run signoff/spoilt_gm.toml`` in a clone at
+the commit that drew it (spec stage, 1192 s on 8 cores) passed every binding
+row and met line_step with 36.2 mV at tt, 33.4 mV at ss, 39.5 mV at ff,
+37.1 mV at sf and 35.3 mV at fs, at 27 C and mid code (32.0 mV to 41.1 mV at
+-40 C and 125 C). Beside it: gm_temperature_codes 7.35 % (7.75 % on the
+array as first signed off), gm_temperature 7.64 %, gm_line_codes 2.60 %,
+supply_current at most 10.20 nA, startup at most 3.04 ms, phase_margin at
+least 53.1 deg over all 45 points, and the iref pin between 0.121 V and
+0.613 V. The supply current at ff, 125 C rose from 9.88 nA to 10.20 nA: the
+start-up NMOS leaks out of the reference stack when hot, and the reference
+and with it the tune current rise by 3.2 % (*Current budget*, section
+Results).
+
+Estimate of the remaining step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the study deck of this form at tt, 27 C, mid code (36.2 mV, the step part
+of the line bench on the extracted netlist), the rail first rises by 30.8 mV
+during the ramp and then falls to 34.7 mV below its level, following rrep,
+which falls by 43.6 mV about 10 us after the ramp. The fall comes from the
+two on switches of branch 3: their channels, 2 x 1.3 um x 5 um at 5.19 fF
+per um2 (the kit model's oxide capacitance), take 67 fF x 0.9 V = 61 fC, and
+while they charge the shared cascode gets little of the 2.0 nA of the units,
+so rrep loses its feed while the replica goes on drawing from it. An AC
+run at the loop bench's operating point puts rrep's capacitance at 0.38 pF
+(its impedance at 100 kHz and 1 MHz). Were the whole 61 fC taken from the
+units' 2.0 nA, rrep would go unfed for 30 us; with the replica's current
+falling by a factor of e for each 76.4 mV that rrep falls, rrep would drop by
+76.4 mV x ln(1 + 2.0 nA x 30 us / (0.38 pF x 76.4 mV)) = 86 mV. The study
+deck's 43.6 mV is half of that: part of the charge comes from the cas node's
+own capacitance to vdd as it lags, and the estimate takes none of it. The
+rise during the ramp is the regulator's: the pass device's gate, held by
+0.3 pF of cap_cmim and about 19 fF of wiring to vdd and by about 23 fF to
+nodes that do not follow vdd, lags vdd by 25.9 mV at the end of the ramp in
+the study deck, so the pass device passes more than the core draws.
+
+At code 15 all four branches' switches are on, and the line bench's step
+there is larger: 100.8 mV to 145.0 mV over the corners and temperatures, against 48.6 mV
+to 57.4 mV at code 0. It is not part of the line_step row, which is
+taken at mid code, and is written here so that the level above knows it.
 
 Estimate of the step with the pin referred to vss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -66,7 +66,7 @@ The specification is the locked set of files signoff/*.limits.toml, copied uncha
 | gm_replica | the core at half scale, diode-connected, on rrep |
 | gm_amp | error amplifier: NMOS pair on rail and rrep, PMOS mirror load, tail from vcm |
 | gm_regulator | replica, amplifier, pass device and a 0.3 pF cap_cmim from the amplifier output to vdd |
-| tune_dac | PMOS mirror array of 1, 2, 4 and 8 units plus a half unit; each branch goes through its own cascode on vbc and then its switch into rrep, the half unit through one cascode from cas; the reference with its cascode beside the cascode-bias stack; an NMOS from the bias stack to the iref pin with its gate on rrep, and a start-up for it; a 2 pF cap_cmim from gref to vdd over the array; code inverters from long units |
+| tune_dac | PMOS mirror array of 1, 2, 4 and 8 units plus a half unit; each branch through two switches in series, 1.3 um by 5 um, into one cascode on vbc that feeds rrep; the reference with its cascode beside the cascode-bias stack; an NMOS from the bias stack to the iref pin with its gate on rrep, so that the pin is referred to vss, and a start-up NMOS from vbc to vss lifted at power-up by a PMOS capacitor to vdd and held off by an NMOS on rrep; a 2 pF cap_cmim from gref to vdd over the array; code inverters from long units |
 | spoilt_gm | gm_core, gm_regulator and tune_dac laid out whole |
 
 ### Pins of spoilt_gm
@@ -77,7 +77,7 @@ The specification is the locked set of files signoff/*.limits.toml, copied uncha
 | inp, inn | input | differential input, common mode at vcm (see the input common-mode range below) |
 | outp, outn | output | differential output current, held at vcm by the load |
 | vcm | output | common-mode reference from the replica |
-| iref | input | tune reference current sunk from the pin. Every bench sinks it with the PTAT model of bench/ptat.spice (an ideal current source to vss) and puts 1 pF from the pin to vss for the reference's output |
+| iref | input | tune reference current sunk from the pin, which sits one NMOS gate voltage below rrep (0.1 V to 0.7 V over the corners, temperatures and codes; row iref_pin). Every bench sinks it with the PTAT model of bench/ptat.spice (a current to vss that fades out as the pin nears vss, as an NMOS output in weak inversion does) and puts 1 pF from the pin to vss |
 | code0 to code3 | input | tune code, 0 V or vdd, from a register on the same vdd (the code pins follow the supply node in every bench) |
 | rail | output | regulated cell supply, for probing and for further cores |
 
@@ -107,11 +107,11 @@ The whole-block benches share their surroundings of spoilt_gm (bench/surrounding
 | temp | Gm against 27 C with the PTAT reference |
 | line | Gm over vdd from 2.7 V to 3.6 V, and the rail after a vdd step |
 | startup | settling of the rail after a 1 ms vdd ramp at codes 0, 8 and 15 |
-| loop | phase margin of the rail loop by Tian's probe, inserted into the extracted netlist by bench/loop.py |
+| loop | phase margin of the rail loop by Tian's probe, inserted into the extracted netlist by bench/loop.py; the operating point starts from the node voltages of a power-up run (vdd ramped in 1 ms, the state at 10 ms) |
 | tune | Gm at every code |
 | cm | Gm and the common-mode output current with the input common mode at vcm and 30 mV above and below it, outputs at vcm |
 | noise, cm2f | input-referred noise from 1 Hz to 1 kHz, and the common-mode current at twice the signal frequency |
-| budget | current of each branch, from ammeters inserted into the extracted netlist by bench/budget.py |
+| budget | current of each branch, from ammeters inserted into the extracted netlist by bench/budget.py, at an operating point found as in the loop bench |
 | core_dc, dac_tune | gm_core and tune_dac on their own |
 | mirror | ratio error of mirror_11248 with its outputs swept from 0.5 V to 2.2 V at 1 nA a unit (library) |
 | cmim | ratio error of the extracted branch capacitances of cmim_1124, from ac currents, by bench/cmim.py (library) |

@@ -6,7 +6,7 @@ spoilt_gm draws its supply current from vdd through five kinds of device. The PM
 
 ## Bench
 
-bench/budget.py is a command bench on the extracted netlist of spoilt_gm (parasitics "c"). It copies $SIGNOFF_NETLIST, puts a 0 V source in series with every terminal on vdd of every device, and solves one operating point at mid code 8. The block sits in the surroundings of the loop bench, with vdd at the corner's value, iref from the PTAT model in bench/ptat.spice, the code from bench/code_register.spice and the inputs and outputs at vcm. The bulk and gate terminals are measured as well as the source and drain, because at ff, 125 C the n-well junctions carry about 0.3 nA. Parasitic capacitors carry no current at DC and are left as they are. The bench sets rshunt to 1e15 ohm, without which the operating point did not converge at sf, 27 C. Its resistor from vdd draws at most 3.6 fA, which no ammeter sees and which is far below the 0.1 % to which the branches must add up.
+bench/budget.py is a command bench on the extracted netlist of spoilt_gm (parasitics "c"). It copies $SIGNOFF_NETLIST, puts a 0 V source in series with every terminal on vdd of every device, and solves one operating point at mid code 8. The operating point starts from the node voltages of a power-up run (vdd ramped from 0 V in 1 ms, the state at 10 ms), since from nothing the solver can land on another state of the self-biased tune reference (*Design review*, section Rail against a supply step). The block sits in the surroundings of the loop bench, with vdd at the corner's value, iref from the PTAT model in bench/ptat.spice, the code from bench/code_register.spice and the inputs and outputs at vcm. The bulk and gate terminals are measured as well as the source and drain, because at ff, 125 C the n-well junctions carry about 0.3 nA. Parasitic capacitors carry no current at DC and are left as they are. The bench sets rshunt to 1e15 ohm, without which the operating point did not converge at sf, 27 C. Its resistor from vdd draws at most 3.6 fA, which no ammeter sees and which is far below the 0.1 % to which the branches must add up.
 
 Each device on vdd is given the branch of the nets its channel reaches, where a search along drains and sources stops at the ports and supplies of the block.
 
@@ -27,19 +27,19 @@ Figures are at mid code 8 with vd = 0.
 
 | Branch | Plan at tt, 27 C (nA) | tt, 27 C, 3.3 V (nA) | ff, 125 C, 3.6 V (nA) |
 |---|---|---|---|
-| core (pass device) | about 4.0 | 3.9935 | 5.0913 |
-| replica (Itune) | about 2.0 | 1.9997 | 2.5587 |
-| amp | about 1.0 | 1.3950 | 1.7946 |
-| reference and cascode bias | at most 0.6 | 0.2351 | 0.3119 |
-| logic | | 0.0007 | 0.1247 |
-| other | | 0.0007 | 0.0008 |
-| Total into vdd | at most 7.6 | 7.6247 | 9.8819 |
-| Amplifier tail, to vss | | 1.3941 | 1.7823 |
+| core (pass device) | about 4.0 | 3.9931 | 5.2585 |
+| replica (Itune) | about 2.0 | 1.9994 | 2.6425 |
+| amp | about 1.0 | 1.3948 | 1.8533 |
+| reference and cascode bias | at most 0.6 | 0.2351 | 0.3220 |
+| logic | | 0.0007 | 0.1207 |
+| other | | 0.0008 | 0.0008 |
+| Total into vdd | at most 7.6 | 7.6239 | 10.1978 |
+| Amplifier tail, to vss | | 1.3940 | 1.8407 |
 
-At tt, 27 C the total is 0.025 nA above the plan's 7.6 nA. The core, replica and reference branches sit at their planned values, and the excess is in gm_amp, whose tail draws 0.70 Itune instead of Itune/2. At ff, 125 C, 3.6 V the branches fed from iref grow by about the PTAT ratio of 1.33, and leakage adds 0.12 nA in the code inverters. The replica carries 2.559 nA, 3.4 % below 8.5 units of the PTAT unit current (2.649 nA), and the core 5.091 nA. Before the tune array's leakage into rrep was cut (*Design review*, case D of the findings after the first sign-off) they carried 2.637 nA and 5.243 nA. The total of 9.88 nA leaves 5.1 nA to the limit of 15 nA.
+At tt, 27 C the total is 0.024 nA above the plan's 7.6 nA. The core, replica and reference branches sit at their planned values, and the excess is in gm_amp, whose tail draws 0.70 Itune instead of Itune/2. At ff, 125 C, 3.6 V the branches fed from iref grow by about the PTAT ratio of 1.33, and leakage adds 0.12 nA in the code inverters. The reference carries 0.3220 nA, 3.2 % above the PTAT source's 0.3119 nA: the start-up NMOS of tune_dac, from the cascode-bias node to vss with its gate held at vss, leaks that much out of the reference stack when hot, and the tune current follows it. The replica carries 2.6425 nA, 0.2 % below 8.5 units of the PTAT unit current (2.649 nA), and the core 5.259 nA. The total of 10.20 nA leaves 4.8 nA to the limit of 15 nA.
 
-The dc bench reports a supply_current of 7.624 nA at tt, 27 C and 9.881 nA at ff, 125 C, within 0.001 nA of this bench.
+The dc bench reports a supply_current of 7.623 nA at tt, 27 C and 10.197 nA at ff, 125 C, within 0.001 nA of this bench.
 
 ## Runs
 
-Both columns come from the extracted netlist. The bench is listed in signoff/spoilt_gm.toml with stretch rows budget_core, budget_replica, budget_amp, budget_reference and budget_logic at -40, 27 and 125 C, so `make` (`signoff run signoff/spoilt_gm.toml`) measures them at every corner and prints them in build/signoff/spoilt_gm/spec/table.md. The two columns above are its tt, 27 C and ff, 125 C points, from the run of `make` on the block packed into one column (SIGNOFF PASS). The locked ff corner has vdd at 3.6 V. One point alone is run by `signoff sim signoff/spoilt_gm.toml budget --corner tt` or `--corner ff --at temp=125`.
+Both columns come from the extracted netlist. The bench is listed in signoff/spoilt_gm.toml with stretch rows budget_core, budget_replica, budget_amp, budget_reference and budget_logic at -40, 27 and 125 C, so `make` (`signoff run signoff/spoilt_gm.toml`) measures them at every corner and prints them in build/signoff/spoilt_gm/spec/table.md. The two columns above are its tt, 27 C and ff, 125 C points, from `signoff sim signoff/spoilt_gm.toml loop budget --samples 0` on the tune array with narrow switches; the dc bench's figures are from the signoff run of the same layout. The locked ff corner has vdd at 3.6 V. One point alone is run by `signoff sim signoff/spoilt_gm.toml budget --corner tt` or `--corner ff --at temp=125`.

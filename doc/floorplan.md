@@ -12,15 +12,15 @@ Every box is that of the cell's drawn shapes in the GDS. Before is the floorplan
 
 | Cell | Before (um) | Before (um2) | Now (um) | Now (um2) |
 |---|---|---|---|---|
-| spoilt_gm | 184.95 x 167.20 | 30924 | 80.70 x 182.04 | 14691 |
-| tune_dac | 79.20 x 73.81 | 5846 | 79.20 x 73.81 | 5846 |
+| spoilt_gm | 184.95 x 167.20 | 30924 | 80.70 x 180.64 | 14578 |
+| tune_dac | 79.20 x 73.81 | 5846 | 79.20 x 72.41 | 5735 |
 | gm_regulator | 90.25 x 80.96 | 7307 | 74.40 x 71.66 | 5332 |
 | gm_replica | 59.70 x 34.31 | 2048 | 59.70 x 34.31 | 2048 |
 | gm_amp | 71.70 x 21.77 | 1561 | 71.70 x 21.77 | 1561 |
 | reg_cc (capacitor) | 28.80 x 12.15 | 350 | 28.80 x 12.15 | 350 |
 | gm_core | 80.70 x 34.31 | 2769 | 80.70 x 34.31 | 2769 |
 
-No device was drawn smaller. The cells other than gm_regulator and spoilt_gm are unchanged, so the devices, their matching structure and their sizes in the schematics and the expected files of the geometry check are those of the signed-off block.
+No device was drawn smaller. The cells other than gm_regulator and spoilt_gm are unchanged, so the devices, their matching structure and their sizes in the schematics and the expected files of the geometry check are those of the signed-off block. Since then tune_dac has been redrawn for the line_step row (*Design review*, section Rail against a supply step): narrower switches, one row for each branch, the iref pin's device and the start-up beside the inverters, and a 2 pF capacitor from gref to vdd over the array; the Now column and the tables below are of that tune_dac.
 
 ## Device groups
 
@@ -36,26 +36,28 @@ The gate area of a group is the area of its active under gate poly. Its least ar
 | pass device | 1 | 3 | 60.0 | 94.7 |
 | compensation capacitor | 1 | 0 | 0.0 | 200.0 |
 | tune mirror | 8 | 33 | 660.0 | 979.5 |
-| tune switches | 2 | 12 | 240.0 | 393.7 |
+| tune switches | 4 | 12 | 78.0 | 167.2 |
 | tune bias and cascode | 2 | 7 | 104.2 | 170.9 |
 | code inverters | 4 | 16 | 320.0 | 503.2 |
-| all | 33 | 152 | 3004.2 | 4817.8 |
+| tune pin device and start-up | 3 | 4 | 80.0 | 116.6 |
+| tune gref capacitor | 1 | 0 | 0.0 | 1296.0 |
+| all | 39 | 156 | 2922.2 | 6004.0 |
 
 ## Overhead
 
 | Cell | Box (um2) | Least area of its devices (um2) | Overhead |
 |---|---|---|---|
-| spoilt_gm | 14691 | 4818 | 67.2 % |
+| spoilt_gm | 14578 | 6004 | 58.8 % |
 | gm_core | 2769 | 1203 | 56.6 % |
 | gm_regulator | 5332 | 1567 | 70.6 % |
 | gm_replica | 2048 | 789 | 61.5 % |
 | gm_amp | 1561 | 483 | 69.0 % |
-| tune_dac | 5846 | 2047 | 65.0 % |
+| tune_dac | 5735 | 3233 | 43.6 % |
 
-The block's overhead is 9873 um2 (67.2 %), against 26106 um2 (84.4 %) before. The three cells' boxes add up to 13947 um2, so the floorplan itself (the gaps between cells and the strip beside the regulator) costs 744 um2, and the rest lies inside the cells: a ring round each half of every cell, the wells' margins, the row gaps and the reach of each row's ties to its ring. Gate area is 20.4 % of the block.
+The block's overhead is 8574 um2 (58.8 %), against 26106 um2 (84.4 %) before; the capacitor over the tune array counts its 1296 um2 of plates as device area although it sits above the rows. The three cells' boxes add up to 13836 um2, so the floorplan itself (the gaps between cells and the strip beside the regulator) costs 742 um2, and the rest lies inside the cells: a ring round each half of every cell, the wells' margins, the row gaps and the reach of each row's ties to its ring. Gate area is 20.0 % of the block.
 
 ## How the figures are made
 
 The tables come from the built GDS: `make layouts`, then `make floorplan`, which runs `$PYTHON_EXE analysis/floorplan.py --gds build/gds/spoilt_gm.gds`. The before column is the same command on the GDS built by `make layouts` from the commit before the new floorplan (b798099). The script refuses a missing or unreadable GDS and any row cell that belongs to no device group, and its areas are held to a drawn pair and capacitor in tests/test_floorplan.py.
 
-The block's area is also printed by `signoff run signoff/spoilt_gm.toml` as spoilt_gm.area_um2 (14691) and judged by the cell_area row. The whole run on this floorplan ended SIGNOFF PASS, with every binding row met at every corner and the four planted faults caught.
+The block's area is also printed by `signoff run signoff/spoilt_gm.toml` as spoilt_gm.area_um2 (14578 with the redrawn tune_dac) and judged by the cell_area row.
