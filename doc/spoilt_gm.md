@@ -6,7 +6,7 @@ spoilt_gm is a weak-inversion transconductor for slow-signal Gm-C filters in IHP
 
 | Figure | Typical (tt, 27 C) |
 |---|---|
-| Gm at vd = 0, codes 0, 8 and 15 | 3.15 nS, 52.18 nS, 92.86 nS |
+| Gm at vd = 0, codes 0, 8 and 15 | 3.15 nS, 52.18 nS, 92.85 nS |
 | Supply current at vd = 0, code 8 | 7.62 nA |
 
 ## Pins
@@ -17,7 +17,7 @@ spoilt_gm is a weak-inversion transconductor for slow-signal Gm-C filters in IHP
 | inp, inn | input | differential input, common mode at vcm (see the input common-mode range below) |
 | outp, outn | output | differential output current, held at vcm by the load |
 | vcm | output | common-mode reference from the replica |
-| iref | input | tune reference current sunk from the pin. Every bench sinks it with the PTAT model of bench/ptat.spice (an ideal current source to vss) and puts 1 pF from the pin to vss for the reference's output |
+| iref | input | tune reference current sunk from the pin, which sits one NMOS gate voltage below rrep (0.1 V to 0.7 V over the corners, temperatures and codes; row iref_pin). Every bench sinks it with the PTAT model of bench/ptat.spice (a current to vss that fades out as the pin nears vss, as an NMOS output in weak inversion does) and puts 1 pF from the pin to vss |
 | code0 to code3 | input | tune code, 0 V or vdd, from a register on the same vdd (the code pins follow the supply node in every bench) |
 | rail | output | regulated cell supply, for probing and for further cores |
 
@@ -41,41 +41,42 @@ Limits, worst figures and the place of the worst figure, as signoff's specificat
 
 | Name | Row | Limit | Typical | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gm_mid | Gm at vd = 0, mid code 8, floating load (i(outp) - i(outn))/2 with both outputs at vcm | at least 40, at most 60 | 52.18 | 52.181 | nS | tt | 52.181 | 52.181 | met |
-| gm_flatness | largest abs(Gm(vd)/Gm(0) - 1) for abs(vd) up to 100 mV, mid code | at most 8 | 2.25 | 3.2632 | % | ff temp=-40 | 2.167 | 3.2632 | met |
-| gm_flatness_codes | largest abs(Gm(vd)/Gm(0) - 1) for abs(vd) up to 100 mV, at the lowest and highest codes | at most 8 | 0.7968 to 5.134 | 5.231 | % | sf code=0 temp=27 | 0.71046 | 5.231 | met |
-| supply_current | current into vdd of the core, the regulator and the tune array at mid code, vd = 0 | at most 15 | 7.624 | 9.881 | nA | ff temp=125 | 5.9233 | 9.881 | met |
-| offset_sigma | input offset, the vd at which the floating-load current is zero, over 40 fixed-seed mismatch samples | at most 3 |  | 1.0622 | mV | tt, sigma of 40 samples | 1.0622 | 1.0622 | met |
-| offset_sigma_codes | input offset over 40 fixed-seed mismatch samples, at the lowest and highest codes | at most 3 |  | 1.0666 | mV | tt code=15, sigma of 40 samples | 1.0568 | 1.0666 | met |
-| gm_mid_spread | Gm at vd = 0, mid code 8, in every one of 40 fixed-seed mismatch samples | at least 40, at most 60 |  | 58.834 | nS | tt sample 7 | 48.817 | 58.834 | met |
-| gm_temperature | abs(Gm(T)/Gm(27 C) - 1) at mid code, iref from the PTAT model | at most 12 |  | 8.1057 | % | ss temp=125 | 1.7362 | 8.1057 | met |
-| gm_temperature_codes | abs(Gm(T)/Gm(27 C) - 1) at the lowest and highest codes, iref from the PTAT model | at most 12 |  | 7.7521 | % | ss code=15 temp=125 | 1.1857 | 7.7521 | met |
-| gm_line | (largest Gm - least Gm) over vdd from 2.7 V to 3.6 V, as a share of Gm at 3.3 V, mid code | at most 3 | 0.01754 | 0.041131 | % | ff temp=125 | 0.0053702 | 0.041131 | met |
-| gm_line_codes | (largest Gm - least Gm) over vdd from 2.7 V to 3.6 V, as a share of Gm at 3.3 V, at the lowest and highest codes | at most 3 | 0.01225 to 0.04693 | 2.0218 | % | ff code=0 temp=125 | 0.0055205 | 2.0218 | met |
-| startup | time from the start of a 1 ms vdd ramp until rail stays within 1 % of its final value | at most 50 | 2.104 to 2.352 | 3.0957 | ms | ff code=0 temp=125 | 1.8565 | 3.0957 | met |
-| tune_ratio | largest Gm over least Gm across all 16 codes, each code operating | at least 15 | 29.46 | 25.495 |  | ff temp=125 | 25.495 | 29.499 | met (stretch) |
-| phase_margin | phase margin of the rail loop, from its loop gain measured by a probe, at the lowest, mid and highest codes | at least 45 | 54.31 to 55.21 | 50.695 | deg | ff code=8 temp=125 | 50.695 | 106.43 | met (stretch) |
-| cell_area | layout area of the whole block | at most 15000 |  | 14691 | um2 | the bounding box of spoilt_gm | 14691 | 14691 | met (stretch) |
-| noise | input-referred noise integrated from 1 Hz to 1 kHz at mid code | at most 70 | 17.39 | 17.659 | uV | ss | 17.136 | 17.659 | met (stretch) |
-| cm2f | common-mode output current at twice the signal frequency over the differential fundamental, vd of 100 mV peak | no limit | 2.595 | 2.5946 | % | tt | 2.4264 | 2.7621 | measured (stretch) |
-| line_step | largest rail excursion after a vdd step from 2.7 V to 3.6 V in 10 us, mid code, with the code pins following vdd and the iref source's capacitance of the pin table | at most 100 | 695.9 | 702.68 | mV | ss | 688.55 | 702.68 | missed (stretch) |
-| gm_common_mode | largest abs(Gm/Gm(vcm) - 1) with the input common mode 30 mV above and below vcm, mid code | no limit | 15.21 | 21.02 | % | tt temp=-40 | 9.8525 | 21.659 | measured (stretch) |
-| cm_transconductance | common-mode output current (i(outp) + i(outn))/2 per volt of input common mode around vcm, mid code | no limit | -73.13 | -73.071 | nS | tt temp=-40 | -73.722 | -67.428 | measured (stretch) |
+| gm_mid | Gm at vd = 0, mid code 8, floating load (i(outp) - i(outn))/2 with both outputs at vcm | at least 40, at most 60 | 52.17 | 52.174 | nS | tt | 52.174 | 52.174 | met |
+| gm_flatness | largest abs(Gm(vd)/Gm(0) - 1) for abs(vd) up to 100 mV, mid code | at most 8 | 2.267 | 3.2469 | % | ff temp=-40 | 2.1779 | 3.2469 | met |
+| gm_flatness_codes | largest abs(Gm(vd)/Gm(0) - 1) for abs(vd) up to 100 mV, at the lowest and highest codes | at most 8 | 0.804 to 5.141 | 5.2022 | % | ff code=0 temp=27 | 0.73856 | 5.2022 | met |
+| supply_current | current into vdd of the core, the regulator and the tune array at mid code, vd = 0 | at most 15 | 7.623 | 10.197 | nA | ff temp=125 | 5.9225 | 10.197 | met |
+| offset_sigma | input offset, the vd at which the floating-load current is zero, over 40 fixed-seed mismatch samples | at most 3 |  | 1.015 | mV | tt, sigma of 40 samples | 1.015 | 1.015 | met |
+| offset_sigma_codes | input offset over 40 fixed-seed mismatch samples, at the lowest and highest codes | at most 3 |  | 1.0181 | mV | tt code=15, sigma of 40 samples | 1.0112 | 1.0181 | met |
+| gm_mid_spread | Gm at vd = 0, mid code 8, in every one of 40 fixed-seed mismatch samples | at least 40, at most 60 |  | 57.152 | nS | tt sample 9 | 48.971 | 57.152 | met |
+| gm_temperature | abs(Gm(T)/Gm(27 C) - 1) at mid code, iref from the PTAT model | at most 12 |  | 7.6437 | % | ss temp=125 | 1.73 | 7.6437 | met |
+| gm_temperature_codes | abs(Gm(T)/Gm(27 C) - 1) at the lowest and highest codes, iref from the PTAT model | at most 12 |  | 7.3542 | % | ss code=15 temp=125 | 0.48629 | 7.3542 | met |
+| gm_line | (largest Gm - least Gm) over vdd from 2.7 V to 3.6 V, as a share of Gm at 3.3 V, mid code | at most 3 | 0.01572 | 0.25115 | % | ff temp=125 | 0.0073033 | 0.25115 | met |
+| gm_line_codes | (largest Gm - least Gm) over vdd from 2.7 V to 3.6 V, as a share of Gm at 3.3 V, at the lowest and highest codes | at most 3 | 0.01389 to 0.03566 | 2.6037 | % | ff code=0 temp=125 | 0.0049595 | 2.6037 | met |
+| startup | time from the start of a 1 ms vdd ramp until rail stays within 1 % of its final value | at most 50 | 2.129 to 2.815 | 3.036 | ms | ss code=0 temp=27 | 1.6402 | 3.036 | met |
+| tune_ratio | largest Gm over least Gm across all 16 codes, each code operating | at least 15 | 29.46 | 26.291 |  | ff temp=125 | 26.291 | 29.492 | met (stretch) |
+| phase_margin | phase margin of the rail loop, from its loop gain measured by a probe, at the lowest, mid and highest codes | at least 45 | 56.36 to 57.32 | 53.111 | deg | ff code=8 temp=125 | 53.111 | 60.432 | met (stretch) |
+| cell_area | layout area of the whole block | at most 15000 |  | 14578 | um2 | the bounding box of spoilt_gm | 14578 | 14578 | met (stretch) |
+| noise | input-referred noise integrated from 1 Hz to 1 kHz at mid code | at most 70 | 17.39 | 17.66 | uV | ss | 17.135 | 17.66 | met (stretch) |
+| cm2f | common-mode output current at twice the signal frequency over the differential fundamental, vd of 100 mV peak | no limit | 2.595 | 2.5947 | % | tt | 2.4264 | 2.7621 | measured (stretch) |
+| line_step | largest rail excursion after a vdd step from 2.7 V to 3.6 V in 10 us, mid code, with the code pins following vdd and the iref source's capacitance of the pin table | at most 100 | 36.2 | 39.453 | mV | ff | 33.366 | 39.453 | met (stretch) |
+| gm_common_mode | largest abs(Gm/Gm(vcm) - 1) with the input common mode 30 mV above and below vcm, mid code | no limit | 15.21 | 21.021 | % | tt temp=-40 | 9.8501 | 21.662 | measured (stretch) |
+| cm_transconductance | common-mode output current (i(outp) + i(outn))/2 per volt of input common mode around vcm, mid code | no limit | -73.12 | -73.056 | nS | tt temp=-40 | -73.727 | -67.76 | measured (stretch) |
 | core_gm | Gm of gm_core at vd = 0 with its rail set so that a replica core draws a fixed 4 nA, so Gm follows 1/T | no limit | 52.23 | 67.76 | nS | tt temp=-40 | 37.653 | 68.383 | measured (stretch) |
 | core_flatness | largest abs(Gm(vd)/Gm(0) - 1) of gm_core for abs(vd) up to 100 mV | at most 8 | 2.264 | 3.7457 | % | ff temp=-40 | 2.1808 | 3.7457 | met (stretch) |
 | core_current | current into the rail of gm_core at vd = 0 | no limit | 4 | 4 | nA | tt temp=-40 | 4 | 4 | measured (stretch) |
-| dac_ratio | largest Gm over least Gm of a bench-fed gm_core over the 16 codes of tune_dac | at least 15 | 29.44 | 25.572 |  | ff temp=125 | 25.572 | 29.491 | met (stretch) |
-| dac_line | (largest - least) Itune over vdd from 2.7 V to 3.6 V at mid code, as a share of Itune at 3.3 V | no limit | 0.01 | 0.01263 | % | tt temp=-40 | 0.01 | 0.10975 | measured (stretch) |
-| dac_itune_low | Itune at code 0, iref from the PTAT model | no limit | 0.1186 | 0.092042 | nA | tt temp=-40 | 0.092027 | 0.17946 | measured (stretch) |
-| dac_itune_mid | Itune at mid code 8, iref from the PTAT model | no limit | 1.999 | 1.553 | nA | tt temp=-40 | 1.5528 | 2.5564 | measured (stretch) |
-| dac_itune_high | Itune at code 15, iref from the PTAT model | no limit | 3.644 | 2.8311 | nA | tt temp=-40 | 2.8308 | 4.644 | measured (stretch) |
-| noise_density | input-referred density of vd at 1 kHz, mid code | no limit | 496.8 | 429.82 | nV/rtHz | tt temp=-40 | 425.76 | 614.55 | measured (stretch) |
-| budget_core | current of the pass device, which feeds gm_core at mid code, vd = 0 | no limit | 3.993 | 3.1028 | nA | tt temp=-40 | 3.1022 | 5.0913 | measured (stretch) |
-| budget_replica | tune current into the replica at mid code, vd = 0 | no limit | 2 | 1.5535 | nA | tt temp=-40 | 1.5532 | 2.5587 | measured (stretch) |
-| budget_amp | current of the error amplifier at mid code, vd = 0 | no limit | 1.395 | 1.0848 | nA | tt temp=-40 | 1.0843 | 1.7946 | measured (stretch) |
-| budget_reference | reference and cascode bias current of tune_dac at mid code, vd = 0 | no limit | 0.2351 | 0.18268 | nA | tt temp=-40 | 0.18265 | 0.31189 | measured (stretch) |
-| budget_logic | current of the code inverters at mid code, vd = 0 | no limit | 0.0007072 | 0.00027498 | nA | tt temp=-40 | 0.00018339 | 0.12466 | measured (stretch) |
-| gm_shape_points | Gm at vd = 75 mV from vd held at 73 mV and 77 mV, less Gm there from the ramp's 9 mV window, as a share of Gm(0) | no limit | -0.04073 to -0.01411 | -0.014114 | % | tt code=0 points=1 | -0.040731 | -0.014114 | measured (stretch) |
+| dac_ratio | largest Gm over least Gm of a bench-fed gm_core over the 16 codes of tune_dac | at least 15 | 29.44 | 25.762 |  | ff temp=125 | 25.762 | 29.49 | met (stretch) |
+| dac_line | (largest - least) Itune over vdd from 2.7 V to 3.6 V at mid code, as a share of Itune at 3.3 V | no limit | 0.008338 | 0.0082094 | % | tt temp=-40 | 0.0034463 | 0.18706 | measured (stretch) |
+| iref_pin | voltage of the iref pin at vd = 0, which the PTAT source must allow; it sits one NMOS gate voltage below rrep | no limit | 0.3131 to 0.5164 | 0.41852 | V | tt code=0 temp=-40 | 0.12149 | 0.6128 | measured (stretch) |
+| dac_itune_low | Itune at code 0, iref from the PTAT model | no limit | 0.1185 | 0.092024 | nA | tt temp=-40 | 0.092011 | 0.18327 | measured (stretch) |
+| dac_itune_mid | Itune at mid code 8, iref from the PTAT model | no limit | 1.999 | 1.5527 | nA | tt temp=-40 | 1.5526 | 2.637 | measured (stretch) |
+| dac_itune_high | Itune at code 15, iref from the PTAT model | no limit | 3.644 | 2.8305 | nA | tt temp=-40 | 2.8305 | 4.786 | measured (stretch) |
+| noise_density | input-referred density of vd at 1 kHz, mid code | no limit | 496.8 | 429.86 | nV/rtHz | tt temp=-40 | 425.79 | 613.09 | measured (stretch) |
+| budget_core | current of the pass device, which feeds gm_core at mid code, vd = 0 | no limit | 3.993 | 3.1023 | nA | tt temp=-40 | 3.1018 | 5.2585 | measured (stretch) |
+| budget_replica | tune current into the replica at mid code, vd = 0 | no limit | 1.999 | 1.5532 | nA | tt temp=-40 | 1.553 | 2.6425 | measured (stretch) |
+| budget_amp | current of the error amplifier at mid code, vd = 0 | no limit | 1.395 | 1.0845 | nA | tt temp=-40 | 1.0841 | 1.8533 | measured (stretch) |
+| budget_reference | reference and cascode bias current of tune_dac at mid code, vd = 0 | no limit | 0.2351 | 0.18264 | nA | tt temp=-40 | 0.18262 | 0.32199 | measured (stretch) |
+| budget_logic | current of the code inverters at mid code, vd = 0 | no limit | 0.0006685 | 0.00027156 | nA | tt temp=-40 | 0.00018143 | 0.12073 | measured (stretch) |
+| gm_shape_points | Gm at vd = 75 mV from vd held at 73 mV and 77 mV, less Gm there from the ramp's 9 mV window, as a share of Gm(0) | no limit | 0.006915 to 0.02073 | 0.020725 | % | tt code=0 points=1 | 0.0069154 | 0.020725 | measured (stretch) |
 
 ## Gm against vd
 
@@ -91,22 +92,22 @@ Gm at vd = 0 of the extracted block at every code, at tt and -40 C, 27 C, 125 C,
 
 | Code | Gm at -40 C (nS) | Gm at 27 C (nS) | Gm at 125 C (nS) |
 |---|---|---|---|
-| 0 | 3.23 | 3.15 | 3.25 |
-| 1 | 9.64 | 9.42 | 9.04 |
-| 2 | 16.01 | 15.66 | 14.69 |
-| 3 | 22.32 | 21.86 | 20.45 |
-| 4 | 28.58 | 28.01 | 25.93 |
-| 5 | 34.79 | 34.12 | 31.62 |
-| 6 | 40.94 | 40.18 | 37.17 |
-| 7 | 47.05 | 46.20 | 42.78 |
-| 8 | 53.10 | 52.18 | 48.05 |
-| 9 | 59.11 | 58.11 | 53.59 |
-| 10 | 65.07 | 64.01 | 59.01 |
-| 11 | 70.99 | 69.86 | 64.48 |
-| 12 | 76.85 | 75.67 | 69.72 |
-| 13 | 82.68 | 81.44 | 75.13 |
-| 14 | 88.46 | 87.17 | 80.41 |
-| 15 | 94.19 | 92.86 | 85.75 |
+| 0 | 3.23 | 3.15 | 3.21 |
+| 1 | 9.64 | 9.42 | 9.06 |
+| 2 | 16.00 | 15.66 | 14.80 |
+| 3 | 22.31 | 21.85 | 20.59 |
+| 4 | 28.57 | 28.01 | 26.21 |
+| 5 | 34.78 | 34.11 | 31.94 |
+| 6 | 40.93 | 40.18 | 37.56 |
+| 7 | 47.04 | 46.20 | 43.21 |
+| 8 | 53.09 | 52.17 | 48.64 |
+| 9 | 59.10 | 58.11 | 54.22 |
+| 10 | 65.06 | 64.00 | 59.71 |
+| 11 | 70.97 | 69.85 | 65.22 |
+| 12 | 76.84 | 75.66 | 70.58 |
+| 13 | 82.66 | 81.43 | 76.01 |
+| 14 | 88.44 | 87.16 | 81.36 |
+| 15 | 94.18 | 92.85 | 86.74 |
 
 ## Behavioural model
 
@@ -119,20 +120,20 @@ The model is held to the extracted block by `make model-track` at tt and 3.3 V, 
 | Code | T (C) | Gm(0) transistor (nS) | Gm(0) model (nS) | Largest error (%) | At vd (mV) | Supply transistor (nA) | Supply model (nA) |
 |---|---|---|---|---|---|---|---|
 | 0 | -40 | 3.23 | 3.23 | +0.58 | -144.9 | 0.52 | 0.52 |
-| 0 | 27 | 3.15 | 3.16 | +0.51 | +98.1 | 0.67 | 0.67 |
-| 0 | 125 | 3.25 | 3.27 | -0.68 | -137.4 | 0.97 | 0.96 |
-| 8 | -40 | 53.11 | 52.88 | +0.93 | +83.4 | 5.92 | 5.90 |
-| 8 | 27 | 52.18 | 52.15 | +0.90 | -145.5 | 7.62 | 7.59 |
-| 8 | 125 | 48.05 | 48.36 | +0.65 | -0.3 | 9.79 | 10.15 |
-| 15 | -40 | 94.19 | 93.15 | -1.18 | +145.5 | 10.65 | 10.60 |
-| 15 | 27 | 92.86 | 92.61 | -0.28 | +0.3 | 13.71 | 13.65 |
-| 15 | 125 | 85.76 | 86.39 | -0.77 | -138.9 | 17.63 | 18.18 |
+| 0 | 27 | 3.15 | 3.16 | +0.54 | +97.8 | 0.67 | 0.67 |
+| 0 | 125 | 3.21 | 3.27 | +1.94 | +10.8 | 0.97 | 0.96 |
+| 8 | -40 | 53.10 | 52.88 | +0.96 | -86.7 | 5.92 | 5.90 |
+| 8 | 27 | 52.18 | 52.15 | +0.88 | -145.2 | 7.62 | 7.59 |
+| 8 | 125 | 48.65 | 48.36 | -1.72 | -124.2 | 9.91 | 10.15 |
+| 15 | -40 | 94.18 | 93.15 | -1.17 | +145.5 | 10.65 | 10.60 |
+| 15 | 27 | 92.85 | 92.61 | -0.27 | -1.5 | 13.71 | 13.65 |
+| 15 | 125 | 86.74 | 86.39 | -1.93 | +139.5 | 17.83 | 18.18 |
 
-The largest error is 1.18 % at code 15, -40 C. The supply current is reported and not held to a tolerance. The transistor Gm(0) of these runs agrees with the tune bench's within 1 % at every code and temperature that both run, which the generator checks.
+The largest error is 1.94 % at code 0, 125 C. The supply current is reported and not held to a tolerance. The transistor Gm(0) of these runs agrees with the tune bench's within 1 % at every code and temperature that both run, which the generator checks.
 
 ## Runs
 
-The page was made at commit 3168af7cbb3b (2026-12-23), from the runs then in build/.
+The page was made at commit 0038b15f4554 (2026-12-24), from the runs then in build/.
 
 | Figures | Run |
 |---|---|
