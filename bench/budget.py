@@ -6,7 +6,7 @@ from string import Template
 
 from loop import simulate as loop_simulate
 from loop import (BENCH_NETS, bench_main, MID_CODE, MOS_MODELS, NGSPICE_ERROR, LoopError, cell_block, find_pass_units,
-                  power_up, power_up_include, read_element, read_statements, subckt_ports, tune_code, words)
+                  power_up, power_up_include, read_element, read_raw_file, read_statements, subckt_ports, tune_code, words)
 
 TEMPLATE = Path(__file__).resolve().parent / "budget_bench.spice"
 
@@ -303,26 +303,10 @@ def simulate(deck):
 
 
 def read_operating_point(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BudgetError(f"ngspice wrote no {path.name}")
-    lines = path.read_text(errors="replace").splitlines()
-    fields = {}
-    for index, line in enumerate(lines):
-        label, _, value = line.partition(":")
-        if label in ("Plotname", "Flags", "No. Variables", "No. Points"):
-            fields[label] = value.strip()
-        if label in ("Variables", "Values"):
-            fields[label] = index
-    try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-        table = [line.split() for line in lines[fields["Variables"] + 1:fields["Variables"] + 1 + count]]
-        names = [row[1].lower() for row in table]
-        values = " ".join(lines[fields["Values"] + 1:]).split()
-    except (KeyError, ValueError, IndexError):
-        raise BudgetError(f"{path.name} is not an ASCII raw file") from None
-    if fields.get("Plotname") != "Operating Point" or fields.get("Flags") != "real" or points != 1:
+    raw = read_raw_file(path, BudgetError)
+    count, points, values = raw.count, raw.points, raw.values
+    names = [name.lower() for name in raw.names]
+    if raw.plotname != "Operating Point" or raw.flags != "real" or points != 1:
         raise BudgetError(f"{path.name} holds no operating point")
     if len(values) != count + 1 or len(names) != count:
         raise BudgetError(f"{path.name} holds {len(values)} words, not one point of {count} vectors")

@@ -291,11 +291,23 @@ def write_power_up_deck(deck):
     return start
 
 
-# every node voltage at the last point of a transient raw file
-def read_final_voltages(path):
+# header and words of an ASCII raw file
+@dataclass
+class RawFile:
+    plotname: str
+    flags: str
+    names: list
+    kinds: list
+    count: int
+    points: int
+    values: list
+
+
+def read_raw_file(path, error=None):
+    error = error or LoopError
     path = Path(path)
     if not path.is_file():
-        raise LoopError(f"ngspice wrote no {path.name}")
+        raise error(f"ngspice wrote no {path.name}")
     lines = path.read_text(errors="replace").splitlines()
     fields = {}
     for index, line in enumerate(lines):
@@ -312,8 +324,15 @@ def read_final_voltages(path):
         kinds = [row[2] for row in table]
         values = " ".join(lines[fields["Values"] + 1:]).split()
     except (KeyError, ValueError, IndexError):
-        raise LoopError(f"{path.name} is not an ASCII raw file") from None
-    if fields.get("Plotname") != "Transient Analysis" or fields.get("Flags") != "real" or names[:1] != ["time"]:
+        raise error(f"{path.name} is not an ASCII raw file") from None
+    return RawFile(fields.get("Plotname", ""), fields.get("Flags", ""), names, kinds, count, points, values)
+
+
+# every node voltage at the last point of a transient raw file
+def read_final_voltages(path):
+    raw = read_raw_file(path)
+    names, kinds, values, count, points = raw.names, raw.kinds, raw.values, raw.count, raw.points
+    if raw.plotname != "Transient Analysis" or raw.flags != "real" or names[:1] != ["time"]:
         raise LoopError(f"{path.name} holds no transient analysis")
     if len(values) != points * (count + 1) or points < 1 or len(names) != count:
         raise LoopError(f"{path.name} holds {len(values)} words, not {points} points of {count} vectors")
@@ -393,26 +412,10 @@ def simulate(deck, outputs=(VOLTAGE_RUN, CURRENT_RUN), log_name="loop.log"):
 
 
 def read_raw(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"ngspice wrote no {path.name}")
-    lines = path.read_text(errors="replace").splitlines()
-    fields = {}
-    for index, line in enumerate(lines):
-        label, _, value = line.partition(":")
-        if label in ("Flags", "No. Variables", "No. Points"):
-            fields[label] = value.strip()
-        if label in ("Variables", "Values"):
-            fields[label] = index
-    try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-        table = [line.split() for line in lines[fields["Variables"] + 1:fields["Variables"] + 1 + count]]
-        variables = [re.sub(r"^(\w+)#branch$", r"i(\1)", row[1].lower()) for row in table]
-        values = " ".join(lines[fields["Values"] + 1:]).split()
-    except (KeyError, ValueError, IndexError):
-        raise LoopError(f"{path.name} is not an ASCII raw file") from None
-    if "complex" not in fields.get("Flags", "") or variables[:1] != ["frequency"]:
+    raw = read_raw_file(path)
+    count, points, values = raw.count, raw.points, raw.values
+    variables = [re.sub(r"^(\w+)#branch$", r"i(\1)", name.lower()) for name in raw.names]
+    if "complex" not in raw.flags or variables[:1] != ["frequency"]:
         raise LoopError(f"{path.name} holds no AC analysis")
     if len(values) != points * (count + 1) or points < 2:
         raise LoopError(f"{path.name} holds {len(values)} words, not {points} points of {count} vectors")
