@@ -13,7 +13,7 @@ GDS_DIR ?= build/gds
 LEF_DIR ?= build/lef
 LOG_DIR := build/log
 GENERATORS := $(wildcard gen/*.tcl)
-CONFIGS := signoff/spoilt_gm.toml signoff/library.toml
+CONFIGS := signoff/spoilt_gm.toml signoff/library.toml signoff/sample_hold.toml
 
 LAYOUTS := $(CELLS:%=$(GDS_DIR)/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

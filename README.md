@@ -11,7 +11,7 @@ make         # every layout, netlist and bench from source, the hand analysis, t
 make test    # the project's own tests
 ```
 
-`make` ends with the verdicts of `signoff run signoff/spoilt_gm.toml` and then of `signoff run signoff/library.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every open item of the design, and `SIGNOFF FAIL` stops the build.
+`make` ends with the verdicts of `signoff run signoff/spoilt_gm.toml`, of `signoff run signoff/library.toml` and of `signoff run signoff/sample_hold.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every open item of the design, and `SIGNOFF FAIL` stops the build.
 
 Nearly all the time of a clean `make` goes into the benches of signoff run. In the last CI run, `.ci/run` (a clean `make`, then `make test`) took 8 min 53 s on 8 cores. On one core (`taskset -c 7 make` with build/ empty), the steps before signoff took 7 s, DRC, extraction and LVS ended 45 s later, and the benches had not finished after 33 min, when the run was stopped inside the first bench (dc), so a clean build on one core takes well over half an hour.
 
@@ -115,6 +115,10 @@ The whole-block benches share their surroundings of spoilt_gm (bench/surrounding
 | core_dc, dac_tune | gm_core and tune_dac on their own |
 | mirror | ratio error of mirror_11248 with its outputs swept from 0.5 V to 2.2 V at 1 nA a unit (library) |
 | cmim | ratio error of the extracted branch capacitances of cmim_1124, from ac currents, by bench/cmim.py (library) |
+
+## The sample-and-hold (next release)
+
+signoff/sample_hold.toml includes the locked limits of sample_hold and names the cells, benches and views the plan asks for. None of them is built yet, so its run ends `SIGNOFF OPEN`, each failing item standing on signoff/pending. What is built is the phase model of the benches, bench/phases.spice: an XSPICE digital model (a master clock, the same clock delayed by the gap, an AND and a NOR, and dac_bridge levels multiplied by the supply node) that gives phi1 (track) and phi2 (hold) with a stated gap on both edges and 10 ns edges, with the rate and the track time as parameters. bench/phases_check.py runs it alone in ngspice and measures both gaps, the clearance at a tenth of the supply, the track time and the levels against the supply, and fails on a gap under the stated one, an overlap or a level off the supply; tests/test_phases.py runs it at 1 kS/s and 100 S/s, at 2.7 V, 3.6 V and through a step, and holds its measurement to drawn waveforms.
 
 ## Folders
 
