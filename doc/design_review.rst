@@ -750,3 +750,55 @@ ramp, beside the 2.0 nA of the tune current at mid code. Were rrep to follow
 at once, at 76.4 mV per factor of e in its current, it would rise by
 76.4 mV x ln(1 + 3.4 / 2.0) = 76 mV. The study deck's 66.6 mV is below that,
 as it must be, since rrep's own capacitance to vss takes part of the current.
+
+Findings of the review of the sample-and-hold plan
+--------------------------------------------------
+
+The plan's review of the sample-and-hold and of the tune range lists findings
+11 to 15. Each is listed here with the row, fault or run that covers it in
+this project, or as not built yet; the rows and items not built yet stand on
+signoff/pending under the keys of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Finding
+     - What it asks
+     - Covered by
+   * - 11
+     - The boost network's charge drawn through the input; the gate network
+       precharged from vdd; input_current binding; read_error at codes 0, 8
+       and 15
+     - Not built yet: boot_switch, the dc_hold and read benches and the
+       input_current and read_error rows of signoff/sample_hold.toml are on
+       the pending list.
+   * - 12
+     - kT/C at ff, 125 C with cap_cmim at 0.9 times typical; hold capacitors
+       of at least 1.22 pF drawn
+     - Not built yet: hold_caps and the noise bench of sample_hold.
+   * - 13
+     - Leakage into rrep at code 0, 125 C and gm_temperature_codes
+     - gm_temperature_codes, gm_line_codes and tune_ratio of
+       signoff/spoilt_gm.toml at every corner and -40 C, 27 C and 125 C. The
+       signoff run of the tune array with narrow switches (section Rail
+       against a supply step) gave 7.35 %, 2.60 % and at least 26.3 against
+       12 %, 3 % and 15, and Itune at code 0 at most 0.183 nA (dac_itune_low).
+   * - 14
+     - hold_caps_unequal must miss enough units to give twice the hold_error
+       limit
+     - Not built yet: the fault stands on the pending list
+       (spevra:fault:hold_caps_unequal).
+   * - 15
+     - The stress bench starts with the hold side at 0 V and the input at
+       0.7 V
+     - Not built yet: the stress bench stands on the pending list
+       (spevra:bench:stress).
+
+The phase model that every sample_hold bench will use is built: its own test
+(tests/test_phases.py, run by ``make test``) measured gaps of 2.0000 us on
+both edges at 1 kS/s and 100 S/s and at 2.7 V and 3.6 V, levels within 1 mV
+of the supply through a step from 2.7 V to 3.6 V, and fails for a gap 10 ns
+short, an overlap, a track time off by 10 ns, a level 1 % low and a missing
+or garbled parameter. The phases_overlap fault, which must also fail
+spec:supply_current, waits for the dc_hold bench.
