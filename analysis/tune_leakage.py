@@ -22,17 +22,23 @@ DECK = """* tune current of tune_dac, {label}
 .lib {models}/cornerCAP.lib cap_typ
 .temp {temp}
 .include {netlist}
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 1m {vdd})
 vlift lifted vdd {lift}
 iref iref 0 {iref}
-vrrep rrep 0 {rrep}
+vrrep rrep 0 pwl(0 0 1m {rrep})
 {codes}
 x1 vdd 0 iref rrep code0 code1 code2 code3 lifted tune_dac
-.options abstol=1e-16 reltol=1e-7 gmin=1e-15
+* the solver options of the whole-block benches (bench/options.spice); the
+* tighter abstol and reltol of an operating point stopped the ramp
+.options abstol=1e-14 reltol=1e-6 gmin=1e-15 rshunt=1e15 itl1=1000 itl2=1000 method=gear
 .control
 set num_threads=1
-op
-let itune_pa = i(vrrep)*1e12
+* the block starts from a ramp of vdd and rrep and is read at 10 ms: an operating
+* point from nothing can land on a state of the self-biased reference with
+* far more current than the iref source sinks
+tran 20u 10m 9.98m 20u
+let last = length(time) - 1
+let itune_pa = i(vrrep)[last]*1e12
 print itune_pa
 .endc
 .end
