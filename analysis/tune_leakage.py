@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/extracted/tune_dac.spice"
+OPTIONS = ROOT / "bench/options.spice"
 PORTS = "vdd vss iref rrep code0 code1 code2 code3"
 SWITCH_GATES = ("n0", "n1", "n2", "n3")
 UNIT_CURRENT_27 = 0.235e-9
@@ -28,9 +29,9 @@ iref iref 0 {iref}
 vrrep rrep 0 pwl(0 0 1m {rrep})
 {codes}
 x1 vdd 0 iref rrep code0 code1 code2 code3 lifted tune_dac
-* the solver options of the whole-block benches (bench/options.spice); the
-* tighter abstol and reltol of an operating point stopped the ramp
-.options abstol=1e-14 reltol=1e-6 gmin=1e-15 rshunt=1e15 itl1=1000 itl2=1000 method=gear
+* the solver options of the whole-block benches; the tighter abstol and
+* reltol of an operating point stopped the ramp
+.include {options}
 .control
 set num_threads=1
 * the block starts from a ramp of vdd and rrep and is read at 10 ms: an operating
@@ -99,7 +100,7 @@ def measure(netlist, corner, temperature, vdd, code=0):
         for label, lift in (("as drawn", 0.0), ("switch gates lifted", LIFT)):
             deck = DECK.format(label=label, models=models, corner=corner, temp=temperature,
                                netlist="tune_dac.spice", vdd=vdd, lift=lift,
-                               iref=unit_current(temperature), rrep=RREP, codes=codes)
+                               iref=unit_current(temperature), rrep=RREP, codes=codes, options=OPTIONS)
             figures[label] = run(deck, folder)
     return figures, moved
 

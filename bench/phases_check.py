@@ -8,12 +8,14 @@ each high and low interval, against the supply there.
 """
 import argparse
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loop import LoopError  # noqa: E402
+from loop import simulate as run_ngspice  # noqa: E402
 
 MODEL = Path(__file__).resolve().parent / "phases.spice"
 DATA = "phases.dat"
@@ -65,20 +67,13 @@ wrdata {DATA} v(phi1) v(phi2) v(vdd)
 def simulate(folder, rate, track, gap, supply, periods=3, model=MODEL):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / DATA).unlink(missing_ok=True)
     deck = folder / "phases.spice"
     deck.write_text(deck_text(rate, track, gap, supply, periods / rate, model))
+    # the loop bench's runner: one thread, and every error line of ngspice fails
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise PhaseError("ngspice is not on the PATH") from None
-    (folder / LOG).write_text(done.stdout + done.stderr)
-    errors = [line.strip() for line in (done.stdout + done.stderr).splitlines()
-              if "error" in line.lower() and "errors: 0" not in line.lower()]
-    if done.returncode != 0 or errors:
-        raise PhaseError(f"ngspice failed on the phase model: {errors[0] if errors else done.returncode}; "
-                         f"see {folder / LOG}")
+        run_ngspice(deck, outputs=(DATA,), log_name=LOG)
+    except LoopError as error:
+        raise PhaseError(f"the phase model: {error}") from None
     return read_data(folder / DATA)
 
 

@@ -170,8 +170,8 @@ def test_model_gap_just_under_fails():
 
 @pytest.mark.parametrize("arguments, message", [
     (["--rate", "abc", "--track", "900u", "--gap", "2u"], "argument rate: 'abc' is not a number"),
-    (["--rate", "1k", "--track", "999u", "--gap", "2u"], "ngspice failed on the phase model"),
-    (["--rate", "1k", "--track", "900u", "--gap", "2u", "--supply", "PWL(0 abc)"], "ngspice failed"),
+    (["--rate", "1k", "--track", "999u", "--gap", "2u"], "the phase model: ngspice failed"),
+    (["--rate", "1k", "--track", "900u", "--gap", "2u", "--supply", "PWL(0 abc)"], "the phase model: ngspice failed"),
 ])
 def test_bad_parameters_fail(arguments, message):
     done, _ = run("bad", *arguments)
