@@ -17,7 +17,7 @@ CONFIGS := signoff/spoilt_gm.toml signoff/library.toml signoff/sample_hold.toml
 
 LAYOUTS := $(CELLS:%=$(GDS_DIR)/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := build/bench/dc.spice build/bench/core_dc.spice build/bench/tune.spice build/bench/dac_tune.spice build/bench/line.spice build/bench/startup.spice build/bench/temp.spice build/bench/noise.spice build/bench/cm2f.spice build/bench/cm.spice
+BENCHES := build/bench/dc.spice build/bench/core_dc.spice build/bench/tune.spice build/bench/dac_tune.spice build/bench/line.spice build/bench/startup.spice build/bench/temp.spice build/bench/noise.spice build/bench/cm2f.spice build/bench/cm.spice build/bench/code_step.spice
 
 .PHONY: all layouts netlists benches signoff test clean
 

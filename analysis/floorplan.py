@@ -18,12 +18,15 @@ GROUPS = [
     ("amplifier load", r"amp_load"),
     ("pass device", r"reg_pass"),
     ("compensation capacitor", r"reg_cc"),
+    ("replica supply filter", r"rrep_filter"),
     ("tune mirror", r"tune_mirror_row\d+"),
-    ("tune switches", r"tune_switch\d+"),
+    ("tune switches and dump cascode", r"tune_(switch\d+|dump)"),
     ("tune bias and cascode", r"tune_(bias|cascode)"),
-    ("code inverters", r"tune_inv_[np]\d+"),
+    ("pin and switch bias", r"tune_(nbias|nsw|pbias)"),
+    ("code inverters and switch drivers", r"tune_(inv|drv)_[np]\d+"),
     ("tune pin device and start-up", r"tune_(pin|kill|kick)"),
     ("tune gref capacitor", r"tune_hold"),
+    ("switch supply capacitor", r"tune_vsw"),
 ]
 
 

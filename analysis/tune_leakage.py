@@ -1,5 +1,6 @@
 """Tune current of the extracted tune_dac at one corner, as drawn and with the
-branch switches' gates lifted above vdd, which leaves the junctions alone."""
+gates of the branch switches to cas lifted above vdd, which leaves the
+junctions alone."""
 
 import argparse
 import os
@@ -12,8 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/extracted/tune_dac.spice"
 OPTIONS = ROOT / "bench/options.spice"
-PORTS = "vdd vss iref rrep code0 code1 code2 code3"
-SWITCH_GATES = ("n0", "n1", "n2", "n3")
+PORTS = "vdd vss iref rrep nbias code0 code1 code2 code3"
+SWITCH_GATES = ("g0", "g1", "g2", "g3")
 UNIT_CURRENT_27 = 0.235e-9
 LIFT = 0.3
 RREP = 0.7
@@ -28,7 +29,7 @@ vlift lifted vdd {lift}
 iref iref 0 {iref}
 vrrep rrep 0 pwl(0 0 1m {rrep})
 {codes}
-x1 vdd 0 iref rrep code0 code1 code2 code3 lifted tune_dac
+x1 vdd 0 iref rrep nbias code0 code1 code2 code3 lifted tune_dac
 * the solver options of the whole-block benches; the tighter abstol and
 * reltol of an operating point stopped the ramp
 .include {options}
@@ -63,14 +64,15 @@ def lifted_netlist(text):
     lines = []
     for line in text.splitlines():
         fields = line.split()
+        # a switch to cas, not the driver that the same gate net drives
         if (len(fields) > 5 and fields[0].upper().startswith("X") and fields[5] == "sg13_hv_pmos"
-                and fields[2] in SWITCH_GATES):
+                and fields[2] in SWITCH_GATES and "cas" in (fields[1], fields[3])):
             fields[2] = "lifted"
             line = " ".join(fields)
             moved += 1
         lines.append(line)
     if moved == 0:
-        raise LeakageError("no pmos with its gate on n0 to n3: no branch switch found")
+        raise LeakageError("no pmos from cas with its gate on g0 to g3: no branch switch found")
     return "\n".join(lines).replace(header, header + " lifted") + "\n", moved
 
 
@@ -95,8 +97,8 @@ def measure(netlist, corner, temperature, vdd, code=0):
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / ".spiceinit").write_text(spiceinit.read_text())
         (Path(folder) / "tune_dac.spice").write_text(lifted)
-        # code 0 drives every switch gate to vdd, and the gates are moved
-        # onto a port that sits at vdd or above it
+        # code 0 drives the gate of every switch to cas to vdd, and the gates
+        # are moved onto a port that sits at vdd or above it
         for label, lift in (("as drawn", 0.0), ("switch gates lifted", LIFT)):
             deck = DECK.format(label=label, models=models, corner=corner, temp=temperature,
                                netlist="tune_dac.spice", vdd=vdd, lift=lift,

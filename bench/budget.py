@@ -142,10 +142,22 @@ def inverter_outputs(devices, ports):
         output = next((net for net in nets if net != "vdd"), None)
         if output is None or output in ports:
             continue
+        # the pull-down may end on vss or on a low-swing rail above it
         if any(polarity(pull_down) == "nmos" and pull_down.nodes[1].lower() == gate
-               and sorted(channel(pull_down)) == sorted(["vss", output]) for pull_down in devices):
+               and output in channel(pull_down) and "vdd" not in channel(pull_down) for pull_down in devices):
             outputs.add(output)
     return outputs
+
+
+# the reference is what iref reaches, and the bias that sets the gate of the
+# device taking iref in (tune_dac's pin device, biased from the mirror's gate)
+def reference_nets(devices, groups, barriers):
+    nets = reach("iref", devices, groups, barriers)
+    for device in devices:
+        gate = device.nodes[1].lower() if is_mos(device) else None
+        if "iref" in channel(device) and gate not in barriers and gate not in nets:
+            nets |= reach(gate, devices, groups, barriers)
+    return nets
 
 
 def branch_nets(block, cell):
@@ -162,7 +174,9 @@ def branch_nets(block, cell):
 
     amp_nmos = [device for device in block.devices
                 if polarity(device) == "nmos" and any(net in amp for net in channel(device))]
-    inputs = {device.nodes[1].lower() for device in amp_nmos} - {"vdd", "vss", "vcm"} - amp
+    # the tail is every nmos from the amplifier's nets to vss: the source on vcm and any floor beside it
+    tail = [device for device in amp_nmos if "vss" in channel(device)]
+    inputs = {device.nodes[1].lower() for device in amp_nmos if device not in tail} - {"vdd", "vss", "vcm"} - amp
     if "rail" not in inputs or len(inputs) != 2:
         listed = ", ".join(sorted(inputs)) or "no nets"
         raise BudgetError(f"the amplifier driving {amp_output} has inputs on {listed}, not on rail and one "
@@ -171,10 +185,7 @@ def branch_nets(block, cell):
     if replica_supply in ports:
         raise BudgetError(f"the replica supply {replica_supply} is a port of {cell}")
 
-    tail = [device for device in amp_nmos
-            if device.nodes[1].lower() == "vcm" and "vss" in channel(device)
-            and any(net in amp for net in channel(device))]
-    if not tail:
+    if not any(device.nodes[1].lower() == "vcm" for device in tail):
         raise BudgetError(f"no nmos with its gate on vcm runs from the amplifier's nets ({', '.join(sorted(amp))}) "
                           "to vss, so there is no tail to measure")
 
@@ -182,7 +193,7 @@ def branch_nets(block, cell):
         "core": reach("rail", block.devices, groups, barriers),
         "amp": amp,
         "replica": reach(replica_supply, block.devices, groups, barriers),
-        "reference": reach("iref", block.devices, groups, barriers),
+        "reference": reference_nets(block.devices, groups, barriers),
         "logic": set(),
     }
     for output in inverter_outputs(block.devices, ports):
@@ -203,7 +214,9 @@ def classify(block, cell):
     for device in block.devices:
         if "vdd" not in (node.lower() for node in device.nodes):
             continue
-        far = [net for net in channel(device) if net != "vdd"]
+        # vss owns no branch: a device from a branch's net to vss (with its bulk
+        # on vdd) goes to that branch
+        far = [net for net in channel(device) if net not in ("vdd", "vss")]
         if not far:
             branches[device.name] = "other"
             continue
@@ -217,6 +230,14 @@ def classify(block, cell):
                               f"{found[1]} branch")
         branches[device.name] = found[0]
     return branches, tail, {net for net, branch in owner.items() if branch == "amp"}
+
+
+# the tune array's current that the steering sends to vss: a pmos from a
+# net of the replica branch to vss, which is the dump's cascode
+def dump_devices(block, cell):
+    owner, _ = branch_nets(block, cell)
+    return [device for device in block.devices if polarity(device) == "pmos" and "vss" in channel(device)
+            and any(owner.get(net) == "replica" for net in channel(device))]
 
 
 # ammeters
@@ -236,6 +257,8 @@ def insert_ammeters(text, cell):
     branches, tail, amp_nets = classify(block, cell)
     used = set(block.used)
     tail_names = {device.name for device in tail}
+    dump_names = {device.name for device in dump_devices(block, cell)}
+    owner, _ = branch_nets(block, cell)
 
     meters = []
     tail_meters = []
@@ -253,6 +276,10 @@ def insert_ammeters(text, cell):
                 net = fresh(f"budget_tail_{device.name}".lower(), used)
                 source = fresh(f"vbudget_tail_{device.name}".lower(), used)
                 tail_meters.append(Meter(source, device.name, terminal, "tail"))
+            elif device.name in dump_names and index in (0, 2) and owner.get(node.lower()) == "replica":
+                net = fresh(f"budget_dump_{device.name}".lower(), used)
+                source = fresh(f"vbudget_dump_{device.name}".lower(), used)
+                tail_meters.append(Meter(source, device.name, terminal, "dump"))
             else:
                 continue
             added.append(f"{source} {node} {net} 0")
@@ -332,7 +359,8 @@ def budget_figures(values, meters, tail_meters):
     for meter in meters:
         figures[f"{meter.branch}_na"] += current(meter)
         rows.append((meter, current(meter)))
-    figures["tail_na"] = sum(current(meter) for meter in tail_meters)
+    for kind in ("tail", "dump"):
+        figures[f"{kind}_na"] = sum(current(meter) for meter in tail_meters if meter.branch == kind)
     rows.extend((meter, current(meter)) for meter in tail_meters)
     return figures, rows
 

@@ -28,20 +28,16 @@ let gm_run = 0
 let gm_27 = 0
 tran 0.2m 18m uic
 .include $ROOT/bench/code_check.spice
-let iout = (i(Voutp) - i(Voutn))/2
-meas tran current_plus find iout at=13.9m
-meas tran current_minus find iout at=17.9m
-let const.gm_run = (current_plus - current_minus)/4e-3*1e9
+.include $ROOT/bench/gm_steps.spice
+let const.gm_run = gm_step
 
 * the same block at 27 C: option temp re-evaluates the models and the
 * ptat source
 option temp=27
 tran 0.2m 18m uic
 .include $ROOT/bench/code_check.spice
-let iout = (i(Voutp) - i(Voutn))/2
-meas tran current_plus find iout at=13.9m
-meas tran current_minus find iout at=17.9m
-let const.gm_27 = (current_plus - current_minus)/4e-3*1e9
+.include $ROOT/bench/gm_steps.spice
+let const.gm_27 = gm_step
 setplot const
 
 if gm_run <= 0 | gm_27 <= 0

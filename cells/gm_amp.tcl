@@ -17,12 +17,14 @@ proc reach_for {gates {regions {}}} {
 
 # n side: input pair on rail and rrep, two units a device in a
 # common-centroid row, and the tail tapped from vcm, which carries a share
-# of the tune current as the replica's tail does
+# of the tune current as the replica's tail does, beside two units on nbias
+# from the tune reference, which keep the amplifier slewing at the lowest
+# codes, where vcm's share is a few tens of picoamps
 set amp_pair [spevra::pair [concat [list name amp_pair device nmos units 2 gate_a rail drain_a d1 \
     gate_b rrep drain_b out source tail tie vss] [reach_for 6 $pair_regions]]]
-set amp_tail [spevra::row [concat [list name amp_tail device nmos gates {vss vcm vss} \
-    regions {vss vss tail/vss vss} sides {bottom bottom bottom} tracks {tail vss} tie vss] \
-    [reach_for 3 {tail/vss}]]]
+set amp_tail [spevra::row [concat [list name amp_tail device nmos gates {vss nbias nbias vcm vss} \
+    regions {vss vss tail vss tail/vss vss} sides {bottom bottom bottom bottom bottom} tracks {tail vss} tie vss] \
+    [reach_for 5 {tail/vss}]]]
 
 # p side: mirror load as a common-centroid pair, diode on the rail input,
 # output on the rrep input
@@ -51,9 +53,9 @@ spevra::place $n_ring 0 0
 spevra::place $p_ring 0 0
 
 set rows [concat $n_rows $p_rows]
-lassign [spevra::route $rows {rail rrep vcm d1 out:track tail:track}] ports taken
+lassign [spevra::route $rows {rail rrep vcm nbias d1 out:track tail:track}] ports taken
 
-foreach net {rail rrep vcm out} {
+foreach net {rail rrep vcm nbias out} {
     spevra::line_pin $net [dict get $ports $net]
 }
 lassign [spevra::ring_pins [list $n_ring $p_ring] {vss vdd}] x1 y1 x2 y2

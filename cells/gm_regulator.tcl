@@ -6,7 +6,6 @@ set ring_width 0.6
 set well_margin 1.0
 set low_gap 1.5
 set high_gap 1.0
-set cc_gap 2.0
 
 # pass device from vdd to rail, in a well of its own
 set pass_gates {vdd out vdd}
@@ -17,26 +16,40 @@ lassign [spevra::geometry $pass bbox] px1 py1 px2 py2
 set pass_ring [spevra::ring [list name reg_pass_ring kind nwell net vdd width $ring_width \
     box [list [expr {-$margin}] [expr {$py1 - $margin}] [expr {$pass_width + $margin}] [expr {$py2 + $margin}]]]]
 
-# compensation capacitor from the amplifier output to vdd, chosen with the
-# loop bench over the rail at codes 0, 8 and 15
-set cc [spevra::cmim [list name reg_cc unit 10 weights {2} dummies 0 top out bottoms {vdd}]]
+# compensation capacitor from the amplifier output to vdd, 0.9 pF, chosen
+# with the loop bench over the rail at codes 0, 8 and 15 and with the
+# code_step bench, where 0.3 pF let the rail overshoot by 70 mV when the code
+# went from 0 to 15. It is drawn over the amplifier, its top plate on vdd
+# and its bottom plate, whose bus meets the line of out, on out
+set cc [spevra::cmim [list name reg_cc unit 24.5 weights {1} dummies 0 top vdd bottoms {out} bus m4 labels 0]]
 
 # placement, bottom up and flush left: replica, amplifier, then the pass
-# device with the capacitor beside it
+# device
 lassign [spevra::geometry $replica bbox] rx1 ry1 rx2 ry2
 lassign [spevra::geometry $amp bbox] ax1 ay1 ax2 ay2
 lassign [spevra::geometry $pass_ring outer] qx1 qy1 qx2 qy2
 lassign [spevra::geometry $cc bbox] kx1 ky1 kx2 ky2
-lassign [dict get [spevra::geometry $cc ports] out] - tx1 ty1 tx2 ty2
 set replica_x [expr {-$rx1}]
 set replica_y [expr {-$ry1}]
 set amp_x [expr {-$ax1}]
 set amp_y [expr {$replica_y + $ry2 + $low_gap - $ay1}]
 set pass_x [expr {$well_margin - $qx1}]
 set pass_y [expr {$amp_y + $ay2 + $high_gap + $well_margin - $qy1}]
-set stack_x [expr {$pass_x + $qx2 + $well_margin + $cc_gap}]
-set cc_x [expr {$stack_x + 3.0 - $tx1}]
-set cc_y [expr {$pass_y + $qy1 - $ky1}]
+
+# the capacitor's bus meets the line of out near its foot, and its top
+# plate comes down to a vdd line up from the amplifier's well ring, to the
+# right of the lines that cross the well
+lassign [spevra::geometry $amp rings] amp_n amp_p
+
+lassign [dict get [spevra::geometry $amp ports] out] out_x out_y1 out_y2
+lassign [dict get [spevra::geometry $cc ports] out] - bx1 by1 bx2 by2
+set rightmost 0.0
+foreach net {out d1 rail} {
+    set rightmost [expr {max($rightmost, [lindex [dict get [spevra::geometry $amp ports] $net] 0])}]
+}
+set vdd_x [expr {$amp_x + $rightmost + $spevra::line_pitch + 0.3}]
+set cc_x [expr {$vdd_x + 2.0 - $kx1}]
+set cc_y [expr {$amp_y + $out_y1 + 0.5 - ($by1 + $by2) / 2.0}]
 
 spevra::new_cell gm_regulator
 spevra::place $replica $replica_x $replica_y
@@ -46,7 +59,6 @@ spevra::place $pass_ring $pass_x $pass_y
 spevra::place $cc $cc_x $cc_y
 
 lassign [spevra::geometry $replica rings] replica_n replica_p
-lassign [spevra::geometry $amp rings] amp_n amp_p
 set low [expr {$replica_y + $ry2 + $low_gap / 2.0}]
 set high [expr {$amp_y + $ay2 + $high_gap / 2.0}]
 set bottom [expr {$replica_y + $ry1}]
@@ -55,10 +67,19 @@ set top [expr {max($pass_y + $qy2 + $well_margin, $cc_y + $ky2)}]
 # between replica and amplifier
 set vcm_low [spevra::line_end $replica $replica_x $replica_y vcm top]
 spevra::bridge $vcm_low [spevra::line_end $amp $amp_x $amp_y vcm bottom] [expr {$low - 1.0}]
-set rrep_low [spevra::ring_tap $replica_p $replica_x $replica_y top 3.0]
+set rrep_low [spevra::line_end $replica $replica_x $replica_y rrep top]
 spevra::bridge $rrep_low [spevra::line_end $amp $amp_x $amp_y rrep bottom] [expr {$low + 1.0}]
 set vss_low [spevra::ring_tap $replica_n $replica_x $replica_y top 1.5]
 spevra::bridge $vss_low [spevra::ring_tap $amp_n $amp_x $amp_y bottom 1.5] $low
+
+# the replica's well and ring are on rail, which the pass device feeds, so
+# that their junctions draw nothing from the tune current; rail comes down
+# straight from the amplifier's rail gate to the ring's top side
+set amp_rail [spevra::line_end $amp $amp_x $amp_y rail bottom]
+lassign [spevra::geometry $replica_p outer] ring_x1
+set rail_low [spevra::ring_tap $replica_p $replica_x $replica_y top \
+    [expr {[lindex $amp_rail 0] - $replica_x - $ring_x1}]]
+spevra::bridge $rail_low $amp_rail [lindex $rail_low 1]
 
 # vcm and rrep run out along the right side, past the amplifier, to the
 # cell's top and bottom edges
@@ -94,26 +115,26 @@ spevra::bridge [spevra::line_end $amp $amp_x $amp_y out top] [strip_point $pass_
 spevra::bridge [spevra::ring_tap $amp_p $amp_x $amp_y top 1.5] \
     [spevra::ring_tap $pass_ring $pass_x $pass_y bottom 1.5] [expr {$high + 1.0}]
 
-# capacitor: its top plate port on topmetal2 is carried out to the left and
-# down to metal3; its bottom bus is on metal3 already, and is taken up to the
-# pass ring's top side, above the capacitor's own metal4
+# capacitor: the bus onto the line of out, and the top plate down to a vdd
+# line from the amplifier's well ring
+spevra::cap_bus $cc $cc_x $cc_y [list [expr {$amp_x + $out_x}] [expr {$amp_y + $out_y1}] [expr {$amp_y + $out_y2}]]
+lassign [dict get [spevra::geometry $cc ports] vdd] - - ty1 - ty2
 set stack_y [expr {$cc_y + ($ty1 + $ty2) / 2.0}]
-spevra::rect m7 [expr {$stack_x - 1.0}] [expr {$cc_y + $ty1}] [expr {$cc_x + $tx2}] [expr {$cc_y + $ty2}]
-spevra::cmim_via via6 $stack_x $stack_y $spevra::top_plate_least
-spevra::rect m6 [expr {$stack_x - 1.0}] [expr {$stack_y - 1.0}] [expr {$stack_x + 1.0}] [expr {$stack_y + 1.0}]
-spevra::cmim_via via5 $stack_x $stack_y $spevra::tie_via
-spevra::rect m5 [expr {$stack_x - 0.5}] [expr {$stack_y - 0.5}] [expr {$stack_x + 0.5}] [expr {$stack_y + 0.5}]
-spevra::via 3 5 $stack_x $stack_y
-spevra::bridge [list $stack_x $stack_y] [spevra::line_end $amp $amp_x $amp_y out top] [expr {$high + 2.0}]
-lassign [dict get [spevra::geometry $cc ports] vdd] layer bx1 by1 bx2 by2
-set bottom_point [list [expr {$cc_x + ($bx1 + $bx2) / 2.0}] [expr {$cc_y + ($by1 + $by2) / 2.0}]]
-spevra::bridge $bottom_point [spevra::ring_tap $pass_ring $pass_x $pass_y top [expr {$qx2 - $qx1 - 1.5}]] \
-    [expr {$pass_y + $qy2 + $well_margin}]
+lassign [spevra::geometry $amp_p outer] ax1
+set vdd_tap [spevra::ring_tap $amp_p $amp_x $amp_y bottom [expr {$vdd_x - $amp_x - $ax1}]]
+spevra::bridge $vdd_tap [list $vdd_x $stack_y] $stack_y
+spevra::cap_top $cc $cc_x $cc_y [list $vdd_x [lindex $vdd_tap 1] $stack_y]
+
+# nbias comes from the amplifier's tail row down past the replica to the
+# bottom edge, where the tune array's line meets it
+set nbias_amp [spevra::line_end $amp $amp_x $amp_y nbias bottom]
+set nbias_port [list [expr {$replica_x + $rx2 - 4.0}] $bottom]
+spevra::bridge $nbias_amp $nbias_port $low
 
 # ports, each a short metal3 line
 set ports {}
 foreach {net point} [list vcm $vcm_port rrep $rrep_port vss [spevra::ring_tap $replica_n $replica_x $replica_y bottom 1.5] \
-        rail $rail_point vdd [spevra::ring_tap $pass_ring $pass_x $pass_y top 1.5]] {
+        rail $rail_point vdd [spevra::ring_tap $pass_ring $pass_x $pass_y top 1.5] nbias $nbias_port] {
     lassign $point x y
     spevra::point_pin $net $point
     dict set ports $net [list $x $y $y]

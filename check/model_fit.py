@@ -23,6 +23,8 @@ TNOM = 27.0
 I_SCALE = 1e-9
 T_HOT = 125.0
 T_LEAK = 10.0
+# units of the tune array, all running at every code: 15 binary and the half
+ARRAY_UNITS = 15.5
 
 # fitted, with their starting points and scales
 FITTED = {
@@ -126,10 +128,16 @@ def operating_terms(runs, params, unit27):
     for (code, temp), run in runs.items():
         unit = unit27 * (temp + CELSIUS) / (TNOM + CELSIUS)
         itune = tune_current(code, temp, params, unit27)
-        shares.append((run["idd"][middle] - unit) / itune - 3)
+        # beside the reference's unit, the core's two Itune and the whole
+        # tune array, which runs at every code, the rest is the amplifier's
+        # share of Itune and the bias branches' units
+        shares.append((itune, unit, run["idd"][middle] - unit - 2 * itune - ARRAY_UNITS * unit))
+    columns = np.array([[itune, unit] for itune, unit, _ in shares])
+    rest = np.array([value for _, _, value in shares])
+    (amp_share, bias_units), *_ = np.linalg.lstsq(columns, rest, rcond=None)
     mid = [(temp - TNOM, runs[(8, temp)]) for temp in track.TEMPERATURES]
     steps = np.array([step for step, _ in mid])
-    terms = {"amp_share": float(np.mean(shares))}
+    terms = {"amp_share": float(amp_share), "bias_units": float(bias_units)}
     for name in ("vcm", "rail"):
         slope, level = np.polyfit(steps, [run[name][middle] for _, run in mid], 1)
         terms[f"{name}_nom"] = level
@@ -138,7 +146,7 @@ def operating_terms(runs, params, unit27):
 
 
 ORDER = ("n_n", "tcn1_n", "tcn2_n", "n_p", "tcn1_p", "tcn2_p", "r0", "r1", "s0", "s1", "st",
-         "g0", "g1", "g2", "k0", "k1", "k2", "ileak_hot", "amp_share", "vcm_nom", "tc_vcm", "rail_nom", "tc_rail")
+         "g0", "g1", "g2", "k0", "k1", "k2", "ileak_hot", "amp_share", "bias_units", "vcm_nom", "tc_vcm", "rail_nom", "tc_rail")
 
 
 def card(params, residual_pct):

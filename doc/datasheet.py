@@ -353,7 +353,9 @@ def page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, recor
         "spoilt-source law of *Spoilt current source*, section Equations, with n from the kit's device slopes. "
         "The tail ratio, a stretch of x and the Gm at balance are fitted to the extracted block, as linear "
         "functions of the core current and the temperature. The supply current is the core's P tail current "
-        "plus Itune for the replica, a fitted share of Itune for the amplifier, and the reference current. vcm "
+        "plus the whole tune array of 15.5 Iu, which runs at every code to the replica or the dump, a fitted "
+        "share of Itune for the amplifier, a fitted number of Iu for the bias branches, and the reference "
+        "current. vcm "
         "and rail are voltage outputs of 1 Mohm set by fitted levels and temperature slopes, and do not follow "
         "the code. The model does not model the input common mode, the output voltage, noise, mismatch, other "
         "process corners or the supply below 2.7 V, where its currents fade out about 2 V.",

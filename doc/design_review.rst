@@ -751,6 +751,167 @@ at once, at 76.4 mV per factor of e in its current, it would rise by
 76.4 mV x ln(1 + 3.4 / 2.0) = 76 mV. The study deck's 66.6 mV is below that,
 as it must be, since rrep's own capacitance to vss takes part of the current.
 
+Review of the signed-off block
+------------------------------
+
+*Design review of the plan*, section Second review of spoilt_gm, ran four
+cases on the block as signed off with its fourth tune array (cases 21 to
+24). Cases 21 and 22 are taken up below. Cases 23 and 24, the supply steps
+down and at the end codes and the supply ripple, are not built yet; their
+rows and the ripple bench stand on the pending list.
+
+The figures marked before are those of the layout of commit 37b8e67 (the
+block of the section Rail against a supply step, with the lock of the second
+review copied), from ``signoff sim signoff/spoilt_gm.toml BENCH`` with the
+benches built here. Those marked after come from ``make`` (``signoff run
+signoff/spoilt_gm.toml``) on the present layout, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 26 22 24
+
+   * - Case
+     - Cause found
+     - Fix
+     - Covered by
+     - Figures
+   * - 21
+     - gm_replica's n-well, ring and PMOS bodies sat on rrep, so the well's
+       junction to the substrate (986 um2, 152 um of edge) drew its leakage
+       out of the tune current. At 125 C that junction leaks 1.15 nA at
+       about 1 V, more than the 0.18 nA of the tune current at code 0 and
+       half of it at mid code.
+     - The replica's n-well, ring and PMOS bodies go to rail, which the
+       pass device feeds and the loop holds within millivolts of rrep. The
+       tail sources stay on rrep. The wells bench adds the junction of
+       every n-well of the extracted block.
+     - gm_temperature_wells at codes 0, 8 and 15, 125 C, every corner; the
+       stretch row wells_leakage prints the leakage.
+     - Before: 99.98 % at sf, code 0 (Gm 0.7 pS against 3.15 nS at 27 C), 45.9 % to 49.0 % at code 8 and 26.9 % to 29.6 % at code 15; 1.15 nA leaked from rrep at codes 8 and 15. After: gm_temperature_wells at most 9.10 % (ff, code 0), 4.18 % to 9.10 % over the 15 points; gm_temperature_codes at most 9.80 % (was 7.35 %); wells_leakage 7.26 nA.
+   * - 22
+     - Three causes, separated in a study deck on the schematic netlists
+       (tt, 27 C, not kept): the switches' channel and gate charge, dumped
+       into cas and rrep as a branch turned on, with the switch gates
+       swinging from vss to vdd; the iref pin's device, whose gate was on
+       rrep, so that the pin (1 pF) followed each step of rrep and the
+       reference carried the charge; and the slow rail loop at the lowest
+       codes, where the amplifier's tail, biased from vcm, falls with the
+       tune current.
+     - Each branch is steered between cas and a dump held near cas's level
+       by a second cascode to vss; the switch gates swing between vdd and
+       vsw, a low level two gate voltages below vdd; the pin's device has
+       its gate on ngate, from a mirror unit into two NMOS diodes; gm_amp
+       has a tail floor of two units on nbias and gm_regulator a 0.9 pF
+       capacitor in place of 0.3 pF; about 130 fF from rrep to vss holds
+       rrep back when the whole array is steered onto it at once.
+     - code_settle and code_overshoot at -40 C, 27 C and 125 C, every
+       corner.
+     - Before: settling 4.12 ms to 5.61 ms and overshoot 8.46 to 18.6, both worst at ff, -40 C. After: code_settle at most 1.90 ms (ss, 125 C), code_overshoot at most 1.41 (ff, 27 C); line_step_codes at most 38.5 mV (was up to 145 mV at code 15); phase_margin at least 68.2 deg.
+
+n-well junctions
+~~~~~~~~~~~~~~~~
+
+Extraction draws no junction between an n-well and the substrate, and the
+MOS models carry none. bench/wells.py reads the net, drawn area and
+perimeter of every n-well of the block from the GDS (bench/wells_layout.py,
+run in $PYTHON_EXE), adds the kit's ddnwpsub diode for each from the well's
+net to vss into the extracted netlist, and takes Gm at 125 C against 27 C at
+codes 0, 8 and 15 as the temp bench does. ddnwpsub is the junction of an
+isolation box's n-well and n-buried region to the substrate, the only
+junction of the kit's diodes.lib between a lightly doped n region and the
+substrate, fitted from -40 C to 125 C in reverse. Its leakage from the
+model's area and edge terms, worked by hand in tests/test_wells.py, agrees
+with ngspice within 2 % for the replica's well at 125 C (about 1.15 nA at
+1 V). The bench's table lists each well with its net:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before (um2, um)
+     - After (um2, um)
+     - Leakage after, tt, 125 C (nA)
+   * - rail
+     - 1333, 194 (gm_core)
+     - 2344, 350 (gm_core, gm_replica)
+     - 2.70
+   * - rrep
+     - 986, 152 (gm_replica)
+     - none
+     -
+   * - vdd
+     - 5523, 526 (gm_amp, pass device, tune_dac)
+     - 4535, 492 (gm_amp, pass device, tune_dac)
+     - 4.56
+
+No well is left on a node that the tune or reference current feeds. The
+p+ regions of tune_dac on b0 to b3, cas, dump and rrep sit in the well on
+vdd, so their reverse leakage adds to the tune current rather than taking
+from it, and it is part of the extracted devices that every bench solves
+(*Design review*, case D of the findings after the first sign-off). The
+7.26 nA that the wells draw at 125 C is not part of the supply_current row,
+whose dc bench runs on the extracted netlist without them. Were the
+ddnwpsub figure right for the block's plain n-wells, the supply current at
+ff, 125 C would be about 21 nA (13.78 nA and 7.26 nA) against the 15 nA limit. The stretch row
+wells_leakage prints it at every corner.
+
+A run of the wells bench on an intermediate layout with only the replica's
+well moved to rail (not kept) still lost Gm at code 0, 125 C. That run did
+not separate the cause; the present layout, which adds the amplifier's tail
+floor of case 22, meets the row at every point.
+
+Code changes while running
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The code_step bench (bench/code_step.sch) steps the code register of
+bench/code_steps.spice through 7, 8 (20 ms), 7 (30 ms), 0 (40 ms), 15
+(55 ms) and 0 (65 ms), with 100 ns edges at the pins and vd held at 10 mV,
+and bench/code_step_post.py takes, for the changes 7 to 8, 8 to 7, 0 to 15
+and 15 to 0, the time until Gm stays within 1 % of its final value and the
+greatest size of Gm over the greater settled Gm of the two codes. Its tests
+hold both to drawn records, and a passage through another whole code
+shorter than 1 us, which the four pins crossing their thresholds apart
+produce, counts as part of the change.
+
+Before, every point missed both rows: settling took 4.12 ms to 5.61 ms and
+the overshoot was 8.46 to 18.6, both worst at ff, -40 C. At tt, 27 C, 7 to 8
+took 2.02 ms and peaked at 8.93 times, 0 to 15 took 2.54 ms and peaked at
+11.0 times, and 15 to 0 took 5.31 ms with an overshoot of 10.1.
+
+The study deck switched one fix in at a time. Without steering, with the
+off branches cut at the cas end by low-swing gates, the leakage of the off
+branches into cas came back at code 0, 125 C (30 % drift at ff), so the
+steering was kept. Moving the
+replica's body to rail slowed the change from 15 to 0 (1.74 ms against
+1.34 ms), which the tail floor of two units brought back to 1.28 ms; the
+loop bench's phase margin stayed at 64 deg or more on the schematic with
+the floor. With cc at 0.3 pF the rail overshot by about 70 mV from 0 to
+15, so cc went to 0.9 pF.
+
+On the extracted block without the filter on rrep (``signoff sim
+signoff/spoilt_gm.toml code_step``), settling took at most 1.80 ms (ss,
+-40 C) and the overshoot reached 1.52 at ff, 27 C, over its 1.5. That
+change (0 to 15) lifts rrep by 25 mV over its final value within about
+0.1 ms, while the replica's spoilt-source node lags, and the rail follows.
+A capacitor from rrep to vss, tried as an ideal element in a copy of that
+bench's decks (ff, 27 C), gave 1.43 with 100 fF and 1.28 with 300 fF, while
+15 to 0 slowed from 1.43 ms to 1.60 ms and 1.78 ms; with 120 fF every point
+met both rows (overshoot at most 1.41, settling at most 1.86 ms at ss,
+125 C). The drawn filter is two 6.5 um cap_cmim units, about 130 fF at
+typical and 0.9 and 1.1 times that at the capacitor corners.
+
+The steering keeps the whole array running at every code, so the tune
+array draws 15.5 units at every code where it drew the code's own share
+before; with the low-swing supply, the pin's bias and the tail floor the
+block draws at most 13.78 nA (was 10.20 nA) at ff, 125 C against the limit of 15 nA
+(*Current budget*).
+
+The same changes made the block more sensitive to supply ripple, which no
+row judged yet. A study deck on the extracted block (tt, 27 C, 50 mV peak at
+1 kHz on vdd, Gm from runs at vd of +10 mV and -10 mV, not kept) gave
+3.17 % peak to peak against the 1.88 % of the review's case 24 for the
+block before. Case 24 takes it up.
+
 Findings of the review of the sample-and-hold plan
 --------------------------------------------------
 

@@ -368,3 +368,35 @@ spevra::generator cmim {params} {
             [expr {$width + $spevra::strap_width}] [expr {max($height, $last + $half)}]]]
     return $name
 }
+
+# the top plate of a placed single-bus cmim cell brought to a metal3 line
+# {x y1 y2}: topmetal2 from its port over to the line, then the via stack
+# down to metal3, which must stand clear of the plates
+proc spevra::cap_top {cap x y line} {
+    set net [lindex [dict keys [spevra::geometry $cap ports]] end]
+    lassign [dict get [spevra::geometry $cap ports] $net] - tx1 ty1 tx2 ty2
+    lassign $line line_x line_y1 line_y2
+    set stack_y [expr {$y + ($ty1 + $ty2) / 2.0}]
+    if {$stack_y < $line_y1 || $stack_y > $line_y2} {
+        spevra::fail cap_top "the top plate of $cap at y $stack_y misses its line ($line_y1 to $line_y2)"
+    }
+    spevra::rect m7 [expr {$line_x - 1.0}] [expr {$y + $ty1}] [expr {$x + $tx2}] [expr {$y + $ty2}]
+    spevra::cmim_via via6 $line_x $stack_y $spevra::top_plate_least
+    spevra::rect m6 [expr {$line_x - 1.0}] [expr {$stack_y - 1.0}] [expr {$line_x + 1.0}] [expr {$stack_y + 1.0}]
+    spevra::cmim_via via5 $line_x $stack_y $spevra::tie_via
+    spevra::rect m5 [expr {$line_x - 0.5}] [expr {$stack_y - 0.5}] [expr {$line_x + 0.5}] [expr {$stack_y + 0.5}]
+    spevra::via 3 5 $line_x $stack_y
+}
+# the metal4 bus of a placed cmim cell joined to a metal3 line {x y1 y2}
+proc spevra::cap_bus {cap x y line} {
+    set net [lindex [dict keys [spevra::geometry $cap ports]] 0]
+    lassign [dict get [spevra::geometry $cap ports] $net] - bx1 by1 bx2 by2
+    lassign $line line_x line_y1 line_y2
+    set bus_y [expr {$y + ($by1 + $by2) / 2.0}]
+    if {$bus_y < $line_y1 || $bus_y > $line_y2} {
+        spevra::fail cap_bus "the bus of $cap at y $bus_y misses the $net line ($line_y1 to $line_y2)"
+    }
+    spevra::rect m4 [expr {min($line_x - 0.2, $x + $bx1)}] [expr {$y + $by1}] \
+        [expr {max($line_x + 0.2, $x + $bx2)}] [expr {$y + $by2}]
+    spevra::via 3 4 $line_x $bus_y
+}

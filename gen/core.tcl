@@ -1,8 +1,10 @@
 # spoilt-source core, N and P halves
 # With diode 1, the inputs, outputs and tail gates are one node (vcm).
+# The p half's well, ring and dummies sit on well, which is rail unless
+# given, and its tail sources on rail.
 spevra::generator core {params} {
     set defaults {
-        kit ihp-sg13g2 name "" units 2 tail_units 10 diode 0 rail rail
+        kit ihp-sg13g2 name "" units 2 tail_units 10 diode 0 rail rail well ""
         gap 1.5 margin 1.0 ring_width 0.6 well_gap 3.0
     }
     set o [spevra::options core $defaults $params]
@@ -26,6 +28,16 @@ spevra::generator core {params} {
     if {$rail in {vss ns ps vcm inp inn outp outn}} {
         spevra::fail core "argument rail: '$rail' is a net of the core"
     }
+    set well [dict get $o well]
+    if {$well eq ""} {
+        set well $rail
+    }
+    if {[llength $well] != 1 || $well ne [lindex $well 0]} {
+        spevra::fail core "argument well: '$well' is not a net name"
+    }
+    if {$well in {vss ns ps vcm inp inn outp outn}} {
+        spevra::fail core "argument well: '$well' is a net of the core"
+    }
     foreach {key least reason} [list \
         gap $spevra::core_gap "between rows (Gat.b, M1.b)" \
         margin $spevra::core_margin "from a ring to the diffusion inside it (Act.b)" \
@@ -38,9 +50,9 @@ spevra::generator core {params} {
         }
     }
 
-    set n_half [spevra::core_half $name n nmos vss ns 0 $o]
+    set n_half [spevra::core_half $name n nmos vss vss ns 0 $o]
     set p_base [spevra::well_base [dict get $n_half top] $margin $ring_width $well_gap]
-    set p_half [spevra::core_half $name p pmos $rail ps $p_base $o]
+    set p_half [spevra::core_half $name p pmos $well $rail ps $p_base $o]
 
     spevra::new_cell $name
     foreach half [list $n_half $p_half] {
@@ -54,18 +66,21 @@ spevra::generator core {params} {
     set nets [expr {$diode ? {vcm} : {outp outn inp inn vcm}}]
     lassign [spevra::route $rows $nets] ports taken
     spevra::route [dict get $n_half rows] ns $taken
-    spevra::route [dict get $p_half rows] ps $taken
+    lassign [spevra::route [dict get $p_half rows] ps $taken] - p_taken
+    if {$well ne $rail} {
+        set ports [dict merge $ports [lindex [spevra::route [dict get $p_half rows] $rail $p_taken] 0]]
+    }
 
     dict for {net port} $ports {
         spevra::line_pin $net $port
     }
-    lassign [spevra::ring_pins [list [dict get $n_half ring] [dict get $p_half ring]] [list vss $rail]] x1 y1 x2 y2
+    lassign [spevra::ring_pins [list [dict get $n_half ring] [dict get $p_half ring]] [list vss $well]] x1 y1 x2 y2
     set spevra::geometry($name) [dict create bbox [list [expr {$x1 - 1.0}] $y1 [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]] \
         ports $ports rings [list [dict get $n_half ring] [dict get $p_half ring]]]
     return $name
 }
 
-proc spevra::core_half {name prefix device tie node base o} {
+proc spevra::core_half {name prefix device tie source node base o} {
     set units [dict get $o units]
     set tail_units [dict get $o tail_units]
     set diode [dict get $o diode]
@@ -82,7 +97,7 @@ proc spevra::core_half {name prefix device tie node base o} {
     foreach count [list $lower_count $upper_count] {
         set unit_regions {}
         for {set j 0} {$j <= $count} {incr j} {
-            lappend unit_regions [expr {$j % 2 ? $node : $tie}]
+            lappend unit_regions [expr {$j % 2 ? $node : $source}]
         }
         lappend tail_regions [spevra::dummy_regions $unit_regions $tie]
     }
@@ -107,7 +122,7 @@ proc spevra::core_half {name prefix device tie node base o} {
         set x [expr {($width - $row_width) / 2.0}]
         dict set rows $row [list [spevra::row [list name ${name}_${prefix}_tail_$row device $device \
             gates $gates regions $regions sides [lrepeat [llength $gates] $side] \
-            tracks [list $node $tie] tie $tie reach [expr {$x + $reach}]]] $x]
+            tracks [list $node $source] tie $tie reach [expr {$x + $reach}]]] $x]
     }
 
     set pair_x [expr {($width - $pair_width) / 2.0}]

@@ -21,6 +21,24 @@ proc spevra::features {placed net} {
     return $found
 }
 
+# free x for a line between lo and hi, as near the middle as the lines
+# already placed allow, or "" where there is none
+proc spevra::line_x {lo hi taken} {
+    set middle [spevra::snap [expr {($lo + $hi) / 2.0}]]
+    for {set step 0} {$step < 1000} {incr step} {
+        foreach sign {1 -1} {
+            set candidate [spevra::snap [expr {$middle + $sign * $step * 0.3}]]
+            if {$candidate < $lo || $candidate > $hi} continue
+            set free 1
+            foreach other $taken {
+                if {abs($candidate - $other) < $spevra::line_pitch} {set free 0}
+            }
+            if {$free} {return $candidate}
+        }
+    }
+    return ""
+}
+
 # metal3 line of each net across placed rows
 # The narrowest spans are placed first, each line as near its middle as the
 # lines already placed allow.
@@ -55,19 +73,7 @@ proc spevra::route {rows nets {taken {}}} {
     }
     foreach span [lmap item [lsort -real -index 0 $ordered] {lrange $item 1 end}] {
         lassign $span net lo hi features
-        set middle [spevra::snap [expr {($lo + $hi) / 2.0}]]
-        set x ""
-        for {set step 0} {$step < 1000 && $x eq ""} {incr step} {
-            foreach sign {1 -1} {
-                set candidate [spevra::snap [expr {$middle + $sign * $step * 0.3}]]
-                if {$candidate < $lo || $candidate > $hi} continue
-                set free 1
-                foreach other $placed_x {
-                    if {abs($candidate - $other) < $spevra::line_pitch} {set free 0}
-                }
-                if {$free} {set x $candidate; break}
-            }
-        }
+        set x [spevra::line_x $lo $hi $placed_x]
         if {$x eq ""} {
             spevra::fail route "no room for the line of net $net between $lo and $hi"
         }
@@ -111,10 +117,33 @@ proc spevra::route_at {rows net x {extra {}}} {
     if {[llength $ys] < 2} {
         spevra::fail route "the line of net $net at x $x joins nothing"
     }
+    return [spevra::line_over $x $ys]
+}
+
+# line of a net at x through those of its features in the rows that x
+# falls on, for a net such as the tie of inner dummies whose features lie
+# apart in one row
+proc spevra::route_through {rows net x} {
+    set ys {}
+    foreach placed $rows {
+        foreach found [spevra::features $placed $net] {
+            lassign $found level x1 x2 y
+            if {$x < $x1 - 1e-6 || $x > $x2 + 1e-6} continue
+            spevra::via $level 3 $x $y
+            lappend ys $y
+        }
+    }
+    if {![llength $ys]} {
+        spevra::fail route "the line of net $net at x $x meets none of its features"
+    }
+    return [spevra::line_over $x $ys]
+}
+
+# metal3 line at x over the heights ys, returned as {x y1 y2}
+proc spevra::line_over {x ys} {
     set ys [lsort -real $ys]
     set half [expr {$spevra::line_width / 2}]
     spevra::rect m3 [expr {$x - $half}] [expr {[lindex $ys 0] - 0.2}] \
         [expr {$x + $half}] [expr {[lindex $ys end] + 0.2}]
     return [list $x [lindex $ys 0] [lindex $ys end]]
 }
-

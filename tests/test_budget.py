@@ -132,6 +132,19 @@ def test_branches_that_do_not_add_up_fail(core, message):
         budget.check_total(figures)
 
 
+def test_tail_and_dump_are_summed_apart():
+    meters = [budget.Meter("va", "X7", "drain", "core")]
+    extra = [budget.Meter("vt1", "X13", "drain", "tail"), budget.Meter("vt2", "X40", "source", "tail"),
+             budget.Meter("vd", "X29", "source", "dump")]
+    values = {"i(vsupply)": -5e-9, "i(v.xdut.va)": 5e-9, "i(v.xdut.vt1)": 1e-9, "i(v.xdut.vt2)": 2e-9,
+              "i(v.xdut.vd)": 0.5e-9}
+    figures, rows = budget.budget_figures(values, meters, extra)
+    assert figures["core_na"] == pytest.approx(5.0)
+    assert figures["tail_na"] == pytest.approx(3.0)
+    assert figures["dump_na"] == pytest.approx(0.5)
+    assert len(rows) == 4
+
+
 def test_no_supply_current_fails():
     figures = dict.fromkeys(["idd_na"] + [f"{branch}_na" for branch in budget.BRANCHES], 0.0)
     with pytest.raises(budget.BudgetError, match="no budget to split"):
@@ -194,7 +207,7 @@ def test_script_prints_figures():
     done = run_script(folder, CASES / "budget_known.spice")
     assert done.returncode == 0, done.stderr
     printed = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
-    assert list(printed) == ["idd_na"] + [f"{branch}_na" for branch in budget.BRANCHES] + ["tail_na"]
+    assert list(printed) == ["idd_na"] + [f"{branch}_na" for branch in budget.BRANCHES] + ["tail_na", "dump_na"]
     # rshunt of 1e15 ohm on every node draws a few tens of fA beside the
     # branch currents, so the figures are held to 50 fA
     assert printed["reference_na"] == pytest.approx(0.235, abs=5e-5)
@@ -245,3 +258,43 @@ def test_script_fails_without_environment():
 
 if __name__ == "__main__":
     sys.exit(harness(__file__))
+
+
+# the tune_dac of the second review: steering, low-swing drivers, pin bias
+
+STEERED_BRANCHES = {
+    "X7": "core",
+    "X9": "amp", "X10": "amp",
+    "X20": "reference", "X21": "reference", "X23": "reference", "X32": "reference",
+    "X26": "replica", "X27": "replica", "X28": "replica", "X29": "replica", "X31": "replica",
+    "X33": "logic", "X35": "logic", "X37": "logic",
+    "X38": "other",
+}
+
+
+def test_steered_array_falls_in_its_branches():
+    branches, tail, amp_nets = classify(case("steered"))
+    assert branches == STEERED_BRANCHES
+    assert [device.name for device in tail] == ["X13", "X40"]
+    assert amp_nets == {"xregulator_out", "xregulator_xamp_d1", "xregulator_xamp_tail"}
+
+
+def test_floor_and_dump_get_ammeters():
+    text, ports, meters, tail_meters = budget.insert_ammeters(case("steered"), "spoilt_gm")
+    assert [(meter.device, meter.terminal, meter.branch) for meter in tail_meters] == [
+        ("X13", "drain", "tail"), ("X40", "source", "tail"), ("X29", "source", "dump")]
+    assert "X40 vss nbias budget_tail_x40 vss sg13_hv_nmos w=2u l=10u" in text
+    assert "X29 vss xdac_vbc budget_dump_x29 budget_x29_bulk sg13_hv_pmos w=1.9u l=4u" in text
+    assert "vbudget_dump_x29 xdac_dump budget_dump_x29 0" in text
+
+
+def test_driver_pulled_to_vdd_is_no_inverter():
+    text = case("steered").replace("X34 xdac_g0 code0 xdac_vsw vss", "X34 xdac_g0 code0 vdd vss")
+    with pytest.raises(budget.BudgetError, match="X33 runs from vdd to xdac_g0, which belongs to no branch"):
+        classify(text)
+
+
+def test_pin_bias_outside_the_reference_fails():
+    text = case("steered").replace("X22 xdac_vbc xdac_ngate iref", "X22 xdac_vbc xdac_ngate xdac_vbc")
+    with pytest.raises(budget.BudgetError, match="belongs to no branch"):
+        classify(text)

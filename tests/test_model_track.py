@@ -199,7 +199,9 @@ def test_model_defaults_match_hand_calculation():
     assert gm0 == pytest.approx(52.1e-9, rel=1e-3)
     assert gm[track.balance_index(centre)] == pytest.approx(gm0, rel=1e-3)
     middle = track.GRID_POINTS // 2
-    assert run["idd"][middle] == pytest.approx(3.7 * itune + 0.235e-9, rel=1e-3)
+    # the reference's unit, the core's two Itune, the whole tune array of
+    # 15.5 units and the amplifier's 0.70 Itune
+    assert run["idd"][middle] == pytest.approx(2.7 * itune + 16.5 * 0.235e-9, rel=1e-3)
     assert run["iout"][-1] > 0 > run["iout"][0]
     assert run["vcm"][middle] == pytest.approx(0.448, abs=1e-4)
     assert run["rail"][middle] == pytest.approx(1.0145, abs=1e-4)
@@ -234,6 +236,23 @@ def test_fit_recovers_known_card(tmp_path):
     assert residual < 0.01
     for name in ("r0", "s0", "g0", "k0"):
         assert params[name] == pytest.approx(known[name], rel=0.02, abs=1e-4)
+
+
+@pytest.mark.parametrize("amp_share, bias_units", [(0.65, 4.5), (1.2, 0.5)])
+def test_operating_terms_split_amplifier_and_bias(amp_share, bias_units):
+    unit27 = fit.unit_current_at_27()
+    params = {"ileak_hot": 20e-12}
+    runs = {}
+    for code in track.CODES:
+        for temp in track.TEMPERATURES:
+            unit = unit27 * (temp + fit.CELSIUS) / (fit.TNOM + fit.CELSIUS)
+            itune = fit.tune_current(code, temp, params, unit27)
+            idd = unit + 2 * itune + 15.5 * unit + amp_share * itune + bias_units * unit
+            runs[(code, temp)] = {"idd": np.full(track.GRID_POINTS, idd), "vcm": np.full(track.GRID_POINTS, 0.44),
+                                  "rail": np.full(track.GRID_POINTS, 1.0)}
+    terms = fit.operating_terms(runs, params, unit27)
+    assert terms["amp_share"] == pytest.approx(amp_share, rel=1e-6)
+    assert terms["bias_units"] == pytest.approx(bias_units, rel=1e-6)
 
 
 def test_fit_without_runs_fails(tmp_path, capsys):

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import tune_leakage  # noqa: E402
 from test_analysis import harness  # noqa: E402
 
-HEADER = ".subckt tune_dac vdd vss iref rrep code0 code1 code2 code3"
+HEADER = ".subckt tune_dac vdd vss iref rrep nbias code0 code1 code2 code3"
 
 
 def script(*arguments):
@@ -47,14 +47,23 @@ def test_netlist_without_switches_fails():
         tune_leakage.lifted_netlist(text)
 
 
+def test_driver_on_a_switch_gate_is_no_switch():
+    text = f"{HEADER}\nX4 h0 g0 vdd vdd sg13_hv_pmos w=2u l=3u\n.ends\n"
+    with pytest.raises(tune_leakage.LeakageError, match="no branch switch"):
+        tune_leakage.lifted_netlist(text)
+
+
 def test_switch_gates_move_and_nothing_else():
-    text = (f"{HEADER}\nX1 s0 n0 b0 vdd sg13_hv_pmos w=2u l=10u\nX2 b0 gref vdd vdd sg13_hv_pmos w=2u l=10u\n"
-            "X3 n0 code0 vss vss sg13_hv_nmos w=2u l=10u\n.ends\n")
+    text = (f"{HEADER}\nX1 b0 g0 cas vdd sg13_hv_pmos w=1.9u l=4u\nX2 b0 gref vdd vdd sg13_hv_pmos w=2u l=10u\n"
+            "X3 g0 code0 vsw vss sg13_hv_nmos w=2u l=3u\nX4 h0 g0 vdd vdd sg13_hv_pmos w=2u l=3u\n"
+            "X5 dump h0 b0 vdd sg13_hv_pmos w=1.9u l=4u\n.ends\n")
     lifted, moved = tune_leakage.lifted_netlist(text)
     assert moved == 1
-    assert "X1 s0 lifted b0 vdd" in lifted
+    assert "X1 b0 lifted cas vdd" in lifted
     assert "X2 b0 gref vdd vdd" in lifted
-    assert "X3 n0 code0 vss vss" in lifted
+    assert "X3 g0 code0 vsw vss" in lifted
+    assert "X4 h0 g0 vdd vdd" in lifted
+    assert "X5 dump h0 b0 vdd" in lifted
     assert f"{HEADER} lifted" in lifted
 
 
@@ -76,7 +85,7 @@ def test_code_0_at_27_c_is_the_half_unit_by_hand():
     assert extracted.returncode == 0 and EXTRACTED.is_file(), extracted.stdout[-800:]
     figures, moved = tune_leakage.measure(EXTRACTED, "tt", 27, 3.3)
     print(f"tt, 27 C, code 0: itune {figures['as drawn']:.2f} pA against 117.5 pA from half the unit current, {moved} switch gates")
-    assert moved == 8
+    assert moved == 4
     assert figures["as drawn"] == pytest.approx(117.5, rel=0.03)
     assert figures["switch gates lifted"] == pytest.approx(figures["as drawn"], rel=0.01)
 

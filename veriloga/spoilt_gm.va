@@ -37,6 +37,8 @@ module spoilt_gm(inp, inn, iref, code0, code1, code2, code3, outp, outn, vcm, ra
     parameter real t_hot = 125;
     parameter real t_leak = 10 from (0:inf);
     parameter real amp_share = 0.70 from [0:inf);
+    parameter real array_units = 15.5 from [0:inf);
+    parameter real bias_units = 0;
 
     // voltage outputs and the supply level that starts the block
     parameter real vcm_nom = 0.448;
@@ -96,7 +98,8 @@ module spoilt_gm(inp, inn, iref, code0, code1, code2, code3, outp, outn, vcm, ra
         I(outp, vss) <+ gout*(V(outp, vss) - on*vcm_nom);
         I(outn, vss) <+ gout*(V(outn, vss) - on*vcm_nom);
 
-        I(vdd, vss) <+ on*itune*(1 + amp_share);
+        // the tune array runs whole at every code, to the replica or the dump
+        I(vdd, vss) <+ on*(iu*(array_units + bias_units) + itune*amp_share);
 
         I(vcm, vss) <+ (V(vcm, vss) - on*(vcm_nom + tc_vcm*dt))/rout;
         I(rail, vss) <+ (V(rail, vss) - on*(rail_nom + tc_rail*dt))/rout;

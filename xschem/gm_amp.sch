@@ -10,6 +10,7 @@ C {ipin.sym} -300 -240 0 0 {name=p3 lab=rail}
 C {ipin.sym} -300 -210 0 0 {name=p4 lab=rrep}
 C {ipin.sym} -300 -180 0 0 {name=p5 lab=vcm}
 C {opin.sym} -300 -150 0 0 {name=p6 lab=out}
+C {ipin.sym} -300 -120 0 0 {name=p6b lab=nbias}
 T {mirror load} -100 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=ML1
 l=10u
@@ -72,6 +73,19 @@ C {lab_pin.sym} 100 10 0 1 {name=p23 lab=tail}
 C {lab_pin.sym} 100 70 0 1 {name=p24 lab=vss}
 C {lab_pin.sym} 60 40 0 0 {name=p25 lab=vcm}
 C {lab_pin.sym} 100 40 0 1 {name=p26 lab=vss}
+T {floor of the tail, from the tune reference's bias} 180 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 40 0 0 {name=MAF
+l=10u
+w=2u
+ng=1
+m=2
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 260 10 0 1 {name=p26c lab=tail}
+C {lab_pin.sym} 260 70 0 1 {name=p26d lab=vss}
+C {lab_pin.sym} 220 40 0 0 {name=p26e lab=nbias}
+C {lab_pin.sym} 260 40 0 1 {name=p26f lab=vss}
 T {dummies at the row ends} 400 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 -100 0 0 {name=MD3
 l=10u

@@ -9,14 +9,17 @@ C {iopin.sym} -400 -270 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=rail}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=rrep}
 C {opin.sym} -400 -180 0 0 {name=p5 lab=vcm}
+C {ipin.sym} -380 -150 0 0 {name=p5b lab=nbias}
 C {gm_replica.sym} -100 100 0 0 {name=xreplica}
 C {lab_pin.sym} -100 40 0 1 {name=p6 lab=rrep}
 C {lab_pin.sym} -20 100 0 1 {name=p7 lab=vcm}
 C {lab_pin.sym} -100 160 0 1 {name=p8 lab=vss}
+C {lab_pin.sym} -180 100 0 0 {name=p8r lab=rail}
 C {gm_amp.sym} 200 100 0 0 {name=xamp}
 C {lab_pin.sym} 100 80 0 0 {name=p9 lab=rail}
 C {lab_pin.sym} 100 100 0 0 {name=p10 lab=rrep}
 C {lab_pin.sym} 100 120 0 0 {name=p11 lab=vcm}
+C {lab_pin.sym} 100 140 0 0 {name=p11b lab=nbias}
 C {lab_pin.sym} 300 80 0 1 {name=p12 lab=out}
 C {lab_pin.sym} 160 30 0 1 {name=p13 lab=vdd}
 C {lab_pin.sym} 160 170 0 1 {name=p14 lab=vss}
@@ -46,13 +49,13 @@ C {lab_pin.sym} 640 -130 0 1 {name=p19 lab=rail}
 C {lab_pin.sym} 640 -70 0 1 {name=p20 lab=rail}
 C {lab_pin.sym} 600 -100 0 0 {name=p21 lab=vdd}
 C {lab_pin.sym} 640 -100 0 1 {name=p22 lab=vdd}
-T {compensation, top plate on the amplifier output} 780 -160 0 0 0.3 0.3 {}
+T {compensation, bottom plate on the amplifier output} 780 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 820 -100 0 0 {name=CC
 model=cap_cmim
-w=10.0e-6
-l=10.0e-6
-m=2
+w=24.5e-6
+l=24.5e-6
+m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -130 0 1 {name=p23 lab=out}
-C {lab_pin.sym} 820 -70 0 1 {name=p24 lab=vdd}
+C {lab_pin.sym} 820 -130 0 1 {name=p23 lab=vdd}
+C {lab_pin.sym} 820 -70 0 1 {name=p24 lab=out}

@@ -15,8 +15,11 @@ L 4 -100 -10 -80 -10 {}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=vcm dir=out}
 T {vcm} -75 -14 0 0 0.2 0.2 {}
 L 4 -100 10 -80 10 {}
+L 4 -100 30 -80 30 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=rrep dir=inout}
+B 5 -102.5 27.5 -97.5 32.5 {name=nbias dir=in}
 T {rrep} -75 6 0 0 0.2 0.2 {}
+T {nbias} -75 26 0 0 0.2 0.2 {}
 L 4 80 -10 100 -10 {}
 B 5 97.5 -12.5 102.5 -7.5 {name=rail dir=inout}
 T {rail} 75 -14 0 1 0.2 0.2 {}

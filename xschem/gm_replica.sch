@@ -21,6 +21,7 @@ N 420 140 420 180 {lab=ns}
 C {opin.sym} 40 -80 0 0 {name=p5 lab=vcm}
 C {iopin.sym} 40 -50 0 0 {name=p6 lab=rrep}
 C {iopin.sym} 40 -20 0 0 {name=p7 lab=vss}
+C {iopin.sym} 40 10 0 0 {name=p8r lab=rail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -420 0 0 {name=MP3
 l=10u
 w=2u
@@ -70,13 +71,13 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -450 0 1 {name=p8 lab=rrep}
-C {lab_pin.sym} 420 -420 0 1 {name=p9 lab=rrep}
+C {lab_pin.sym} 420 -420 0 1 {name=p9 lab=rail}
 C {lab_pin.sym} 380 -420 0 0 {name=p10 lab=vcm}
 C {lab_pin.sym} 420 -340 0 1 {name=p11 lab=ps}
 C {lab_pin.sym} 280 -280 0 0 {name=p12 lab=vcm}
-C {lab_pin.sym} 320 -280 0 1 {name=p13 lab=rrep}
+C {lab_pin.sym} 320 -280 0 1 {name=p13 lab=rail}
 C {lab_pin.sym} 560 -280 0 1 {name=p14 lab=vcm}
-C {lab_pin.sym} 520 -280 0 0 {name=p15 lab=rrep}
+C {lab_pin.sym} 520 -280 0 0 {name=p15 lab=rail}
 C {lab_pin.sym} 320 -100 0 0 {name=p16 lab=vcm}
 C {lab_pin.sym} 520 -100 0 1 {name=p17 lab=vcm}
 C {lab_pin.sym} 280 80 0 0 {name=p18 lab=vcm}
@@ -96,10 +97,10 @@ m=2
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -390 0 1 {name=p101 lab=rrep}
-C {lab_pin.sym} 780 -420 0 0 {name=p102 lab=rrep}
-C {lab_pin.sym} 820 -450 0 1 {name=p103 lab=rrep}
-C {lab_pin.sym} 820 -420 0 1 {name=p104 lab=rrep}
+C {lab_pin.sym} 820 -390 0 1 {name=p101 lab=rail}
+C {lab_pin.sym} 780 -420 0 0 {name=p102 lab=rail}
+C {lab_pin.sym} 820 -450 0 1 {name=p103 lab=rail}
+C {lab_pin.sym} 820 -420 0 1 {name=p104 lab=rail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -280 0 0 {name=MP5
 l=10u
 w=2u
@@ -108,10 +109,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -250 0 1 {name=p105 lab=rrep}
-C {lab_pin.sym} 780 -280 0 0 {name=p106 lab=rrep}
-C {lab_pin.sym} 820 -310 0 1 {name=p107 lab=rrep}
-C {lab_pin.sym} 820 -280 0 1 {name=p108 lab=rrep}
+C {lab_pin.sym} 820 -250 0 1 {name=p105 lab=rail}
+C {lab_pin.sym} 780 -280 0 0 {name=p106 lab=rail}
+C {lab_pin.sym} 820 -310 0 1 {name=p107 lab=rail}
+C {lab_pin.sym} 820 -280 0 1 {name=p108 lab=rail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 80 0 0 {name=MN4
 l=10u
 w=2u

@@ -26,12 +26,14 @@ C {lab_pin.sym} -300 190 0 0 {name=p18 lab=code0}
 C {lab_pin.sym} -300 210 0 0 {name=p19 lab=code1}
 C {lab_pin.sym} -300 230 0 0 {name=p20 lab=code2}
 C {lab_pin.sym} -300 250 0 0 {name=p21 lab=code3}
+C {lab_pin.sym} -100 240 0 1 {name=p21b lab=nbias}
 C {gm_regulator.sym} 150 -150 0 0 {name=xregulator}
 C {lab_pin.sym} 50 -160 0 0 {name=p22 lab=vcm}
 C {lab_pin.sym} 50 -140 0 0 {name=p23 lab=rrep}
 C {lab_pin.sym} 250 -160 0 1 {name=p24 lab=rail}
 C {lab_pin.sym} 110 -210 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} 110 -90 0 1 {name=p26 lab=vss}
+C {lab_pin.sym} 50 -120 0 0 {name=p26b lab=nbias}
 C {gm_core.sym} 500 -150 0 0 {name=xcore}
 C {lab_pin.sym} 400 -180 0 0 {name=p27 lab=inp}
 C {lab_pin.sym} 400 -150 0 0 {name=p28 lab=inn}
@@ -40,3 +42,22 @@ C {lab_pin.sym} 600 -170 0 1 {name=p30 lab=outp}
 C {lab_pin.sym} 600 -130 0 1 {name=p31 lab=outn}
 C {lab_pin.sym} 500 -230 0 1 {name=p32 lab=rail}
 C {lab_pin.sym} 500 -70 0 1 {name=p33 lab=vss}
+T {replica supply filter, top plates on rrep} 640 160 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 700 240 0 0 {name=CR1
+model=cap_cmim
+w=6.5e-6
+l=6.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 700 210 0 1 {name=p34 lab=rrep}
+C {lab_pin.sym} 700 270 0 1 {name=p35 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 800 240 0 0 {name=CR2
+model=cap_cmim
+w=6.5e-6
+l=6.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 800 210 0 1 {name=p36 lab=rrep}
+C {lab_pin.sym} 800 270 0 1 {name=p37 lab=vss}

@@ -63,11 +63,11 @@ The specification is the locked set of files signoff/*.limits.toml, copied uncha
 | Cell | Contents |
 |---|---|
 | gm_core | N and P spoilt-source pairs, two units per pair device and ten per tail (r = 5), each half in its guard ring |
-| gm_replica | the core at half scale, diode-connected, on rrep |
-| gm_amp | error amplifier: NMOS pair on rail and rrep, PMOS mirror load, tail from vcm |
-| gm_regulator | replica, amplifier, pass device and a 0.3 pF cap_cmim from the amplifier output to vdd |
-| tune_dac | PMOS mirror array of 1, 2, 4 and 8 units plus a half unit; each branch through two switches in series, 1.3 um by 5 um, into one cascode on vbc that feeds rrep; the reference with its cascode beside the cascode-bias stack; an NMOS from the bias stack to the iref pin with its gate on rrep, so that the pin is referred to vss, and a start-up NMOS from vbc to vss lifted at power-up by a PMOS capacitor to vdd and held off by an NMOS on rrep; a 2 pF cap_cmim from gref to vdd over the array; code inverters from long units |
-| spoilt_gm | gm_core, gm_regulator and tune_dac laid out whole |
+| gm_replica | the core at half scale, diode-connected, on rrep; its n-well, well ring and PMOS bodies on rail, so that their junctions to the substrate draw from the pass device and not from the tune current |
+| gm_amp | error amplifier: NMOS pair on rail and rrep, PMOS mirror load, tail from vcm, and beside it a floor of two units on nbias, which keeps the amplifier fast at the lowest codes |
+| gm_regulator | replica, amplifier, pass device and a 0.9 pF cap_cmim from the amplifier output to vdd, drawn over the amplifier |
+| tune_dac | PMOS mirror array of 1, 2, 4 and 8 units plus a half unit on gref. Each branch is steered by two PMOS switches (1.9 um by 4 um) either to cas, which one cascode on vbc feeds into rrep, or to dump, which a second cascode on vbc takes to vss, so that a branch's inner node stays put when the code changes. The switch gates are driven by two inverter stages between vdd and vsw, a low level one PMOS and one NMOS gate voltage below vdd, with a 0.3 pF cap_cmim from vsw to vdd. The reference with its cascode stands beside the cascode-bias stack. The iref pin is taken in by an NMOS from the bias stack whose gate is on ngate, set by a mirror unit into two NMOS diodes, so that the pin does not move with the code; the lower diode's node, nbias, also biases vsw's sink and the floor of gm_amp. A start-up NMOS from vbc to vss is lifted at power-up by a PMOS capacitor to vdd and held off by an NMOS on rrep. A 2 pF cap_cmim from gref to vdd lies over the array |
+| spoilt_gm | gm_core, gm_regulator and tune_dac laid out whole, and a filter of two 6.5 um cap_cmim units (about 130 fF) from rrep to vss in the column right of tune_dac |
 
 ### Pins of spoilt_gm
 
@@ -77,7 +77,7 @@ The specification is the locked set of files signoff/*.limits.toml, copied uncha
 | inp, inn | input | differential input, common mode at vcm (see the input common-mode range below) |
 | outp, outn | output | differential output current, held at vcm by the load |
 | vcm | output | common-mode reference from the replica |
-| iref | input | tune reference current sunk from the pin, which sits one NMOS gate voltage below rrep (0.1 V to 0.7 V over the corners, temperatures and codes; row iref_pin). Every bench sinks it with the PTAT model of bench/ptat.spice (a current to vss that fades out as the pin nears vss, as an NMOS output in weak inversion does) and puts 1 pF from the pin to vss |
+| iref | input | tune reference current sunk from the pin, which sits one NMOS gate voltage below ngate, itself two NMOS diode voltages above vss, so that it does not move with the code (0.18 V to 0.52 V over the corners, temperatures and codes; row iref_pin). Every bench sinks it with the PTAT model of bench/ptat.spice (a current to vss that fades out as the pin nears vss, as an NMOS output in weak inversion does) and puts 1 pF from the pin to vss |
 | code0 to code3 | input | tune code, 0 V or vdd, from a register on the same vdd (the code pins follow the supply node in every bench) |
 | rail | output | regulated cell supply, for probing and for further cores |
 
@@ -112,6 +112,8 @@ The whole-block benches share their surroundings of spoilt_gm (bench/surrounding
 | cm | Gm and the common-mode output current with the input common mode at vcm and 30 mV above and below it, outputs at vcm |
 | noise, cm2f | input-referred noise from 1 Hz to 1 kHz, and the common-mode current at twice the signal frequency |
 | budget | current of each branch, from ammeters inserted into the extracted netlist by bench/budget.py, at an operating point found as in the loop bench |
+| wells | Gm at 125 C against 27 C at codes 0, 8 and 15 with the junction of every n-well to the substrate added to the extracted netlist by bench/wells.py, from the kit's ddnwpsub diode and each well's drawn area and perimeter (bench/wells_layout.py), since extraction draws no such junction |
+| code_step | Gm while the code register steps the code 7 to 8, 8 to 7, 0 to 15 and 15 to 0 (100 ns edges, vd at 10 mV); bench/code_step_post.py takes the settling time into 1 % and the peak against the settled Gm |
 | core_dc, dac_tune | gm_core and tune_dac on their own |
 | mirror | ratio error of mirror_11248 with its outputs swept from 0.5 V to 2.2 V at 1 nA a unit (library) |
 | cmim | ratio error of the extracted branch capacitances of cmim_1124, from ac currents, by bench/cmim.py (library) |
@@ -126,7 +128,7 @@ signoff/sample_hold.toml includes the locked limits of sample_hold and names the
 |---|---|
 | gen/ | generator library and the recipe wrapper gen/run.tcl |
 | cells/ | one layout recipe for each cell, and in cells/library/ those of the library's example cells |
-| xschem/ | cell schematics and symbols, xschemrc, and in xschem/library/ the example cells' schematics |
+| xschem/ | cell schematics and symbols, xschemrc, xschem/tune_dac.py (which writes tune_dac's schematic from its device table) and in xschem/library/ the example cells' schematics |
 | bench/ | testbenches, the code register and PTAT includes, and the command benches |
 | analysis/ | hand analysis of the spoilt source and its device runs, the library's timing run, and the floorplan's area count |
 | rtl/ | tune register and its Icarus testbench |

@@ -2,7 +2,7 @@
 
 ## Design
 
-spoilt_gm draws its supply current from vdd through five kinds of device. The PMOS pass device of gm_regulator feeds rail, and with it the whole of gm_core. The binary branches and the half-unit branch of tune_dac join at cas and are cascoded into rrep, so they carry Itune, which is the current of gm_replica. The PMOS mirror load of gm_amp carries the amplifier's current, which its NMOS tail (gate on vcm) returns to vss. The reference and cascode-bias stack of tune_dac is one series stack from vdd to iref and carries the current that the PTAT source sinks. The code inverters of tune_dac draw only leakage. Every branch except the inverters scales with iref and so with absolute temperature.
+spoilt_gm draws its supply current from vdd through five kinds of device. The PMOS pass device of gm_regulator feeds rail, and with it the whole of gm_core and the wells of gm_core and gm_replica. The binary branches and the half-unit branch of tune_dac run at every code: a branch that is on is steered to cas and cascoded into rrep, where it is Itune, the current of gm_replica, and a branch that is off is steered to dump and cascoded to vss. The PMOS mirror load of gm_amp carries the amplifier's current, which its NMOS tail (gate on vcm) and the floor beside it (gate on nbias) return to vss. The reference and cascode-bias stack of tune_dac is one series stack from vdd to iref and carries the current that the PTAT source sinks, and a mirror unit beside it feeds the two NMOS diodes of ngate and nbias. The code inverters and switch drivers of tune_dac draw the current of their low-swing supply vsw, which a sink on nbias sets, and leakage. Every branch scales with iref and so with absolute temperature.
 
 ## Bench
 
@@ -13,13 +13,13 @@ Each device on vdd is given the branch of the nets its channel reaches, where a 
 | Branch | Devices on vdd |
 |---|---|
 | core | channel on rail or on the nets of gm_core (the pass device and its dummy) |
-| replica | channel on the nets joined to rrep (the tune branches, the cascode into rrep, their dummies) |
+| replica | channel on the nets joined to rrep (the tune branches, their switches to cas and to dump, the cascodes into rrep and to vss, their dummies) |
 | amp | channel on the nets joined to the pass gate (the mirror load, the compensation capacitor) |
-| reference | channel on iref or on the stack that ends in it |
-| logic | channel on a code inverter output (the inverters' PMOS and the dummies on those nets) |
+| reference | channel on iref or on the stack that ends in it, and on the nets of the gate of the device that takes iref in (the mirror unit into the diodes of ngate and nbias) |
+| logic | channel on a code inverter output, or on the nets joined to it (the inverters' and drivers' PMOS, the low-swing supply and the dummies on those nets) |
 | other | channel wholly on vdd (dummies with every terminal on vdd) |
 
-The pass device is the PMOS from vdd to rail, and rrep is the input of gm_amp other than rail. The amplifier tail current is measured at the drain of the NMOS with its gate on vcm that runs from the amplifier's nets to vss. The bench fails when a device on vdd reaches a net of no branch or the nets of two branches, when the pass device, the amplifier inputs, the tail or a port is missing, and when the branches and the current into vdd differ by more than 0.1 %. The current of every measured terminal is written to budget_devices.txt in the run folder.
+A device with its bulk on vdd and its channel from a branch's net to vss goes to that branch. The pass device is the PMOS from vdd to rail, and rrep is the input of gm_amp other than rail. The amplifier tail current is measured at every NMOS that runs from the amplifier's nets to vss (the source with its gate on vcm, which must be there, and the floor), and the dumped current at the PMOS that runs from a net of the replica branch to vss. The bench fails when a device on vdd reaches a net of no branch or the nets of two branches, when the pass device, the amplifier inputs, the tail or a port is missing, and when the branches and the current into vdd differ by more than 0.1 %. The current of every measured terminal is written to budget_devices.txt in the run folder.
 
 ## Results
 
@@ -27,19 +27,20 @@ Figures are at mid code 8 with vd = 0.
 
 | Branch | Plan at tt, 27 C (nA) | tt, 27 C, 3.3 V (nA) | ff, 125 C, 3.6 V (nA) |
 |---|---|---|---|
-| core (pass device) | about 4.0 | 3.9931 | 5.2585 |
-| replica (Itune) | about 2.0 | 1.9994 | 2.6425 |
-| amp | about 1.0 | 1.3948 | 1.8533 |
-| reference and cascode bias | at most 0.6 | 0.2351 | 0.3220 |
-| logic | | 0.0007 | 0.1207 |
-| other | | 0.0008 | 0.0008 |
-| Total into vdd | at most 7.6 | 7.6239 | 10.1978 |
-| Amplifier tail, to vss | | 1.3940 | 1.8407 |
+| core (pass device) | about 4.0 | 3.9919 | 5.2440 |
+| replica (tune array) | about 2.0 | 3.6450 | 4.8141 |
+| amp | about 1.0 | 1.8670 | 2.5027 |
+| reference, cascode bias and pin bias | at most 0.6 | 0.4710 | 0.6455 |
+| logic | | 0.4011 | 0.5739 |
+| other | | 0.0006 | 0.0007 |
+| Total into vdd | at most 7.6 | 10.3770 | 13.7810 |
+| Amplifier tail and floor, to vss | | 1.8659 | 2.4859 |
+| Dumped to vss, within the replica branch | | 1.6453 | 2.1606 |
 
-At tt, 27 C the total is 0.024 nA above the plan's 7.6 nA. The core, replica and reference branches sit at their planned values, and the excess is in gm_amp, whose tail draws 0.70 Itune instead of Itune/2. At ff, 125 C, 3.6 V the branches fed from iref grow by about the PTAT ratio of 1.33, and leakage adds 0.12 nA in the code inverters. The reference carries 0.3220 nA, 3.2 % above the PTAT source's 0.3119 nA: the start-up NMOS of tune_dac, from the cascode-bias node to vss with its gate held at vss, leaks that much out of the reference stack when hot, and the tune current follows it. The replica carries 2.6425 nA, 0.2 % below 8.5 units of the PTAT unit current (2.649 nA), and the core 5.259 nA. The total of 10.20 nA leaves 4.8 nA to the limit of 15 nA.
+The tune array carries 15.5 units at every code. At tt, 27 C its 3.645 nA is 15.5 times the PTAT unit current of 0.235 nA within 0.1 %, the 1.645 nA dumped is the 7 units of the branches that are off at code 8, and the 2.000 nA left for the replica is Itune, 8.5 units. The amplifier carries its tail, 0.70 Itune as before, and the floor's two units (0.47 nA). The reference carries the 0.235 nA of the PTAT source and the mirror unit into ngate's diodes as much again. The logic branch is the low-swing supply of the switch drivers, whose sink on nbias draws about 1.7 units. At tt, 27 C the total is 2.8 nA above the plan's 7.6 nA, the price of steering and of the bias of case 22 (*Design review*, section Review of the signed-off block). At ff, 125 C, 3.6 V the branches grow by about the PTAT ratio of 1.33, and the total of 13.78 nA leaves 1.2 nA to the limit of 15 nA. The n-well junctions that extraction leaves out would add 7.26 nA at 125 C (wells bench, ddnwpsub), which this bench and the supply_current row do not see.
 
-The dc bench reports a supply_current of 7.623 nA at tt, 27 C and 10.197 nA at ff, 125 C, within 0.001 nA of this bench.
+The dc bench reports a supply_current of 13.78 nA at ff, 125 C, within 0.001 nA of this bench.
 
 ## Runs
 
-Both columns come from the extracted netlist. The bench is listed in signoff/spoilt_gm.toml with stretch rows budget_core, budget_replica, budget_amp, budget_reference and budget_logic at -40, 27 and 125 C, so `make` (`signoff run signoff/spoilt_gm.toml`) measures them at every corner and prints them in build/signoff/spoilt_gm/spec/table.md. The two columns above are its tt, 27 C and ff, 125 C points, from `signoff sim signoff/spoilt_gm.toml loop budget --samples 0` on the tune array with narrow switches; the dc bench's figures are from the signoff run of the same layout. The locked ff corner has vdd at 3.6 V. One point alone is run by `signoff sim signoff/spoilt_gm.toml budget --corner tt` or `--corner ff --at temp=125`.
+Both columns come from the extracted netlist. The bench is listed in signoff/spoilt_gm.toml with stretch rows budget_core, budget_replica, budget_amp, budget_reference, budget_logic and budget_dump at -40, 27 and 125 C, so `make` (`signoff run signoff/spoilt_gm.toml`) measures them at every corner and prints them in build/signoff/spoilt_gm/spec/table.md. The two columns above are its tt, 27 C and ff, 125 C points, from `signoff sim signoff/spoilt_gm.toml budget` on the tune array of the second review; the dc bench's figure is from the signoff run of the same layout. The locked ff corner has vdd at 3.6 V. One point alone is run by `signoff sim signoff/spoilt_gm.toml budget --corner tt` or `--corner ff --at temp=125`.

@@ -6,8 +6,8 @@ spoilt_gm is a weak-inversion transconductor for slow-signal Gm-C filters in IHP
 
 | Figure | Typical (tt, 27 C) |
 |---|---|
-| Gm at vd = 0, codes 0, 8 and 15 | 3.15 nS, 52.18 nS, 92.85 nS |
-| Supply current at vd = 0, code 8 | 7.62 nA |
+| Gm at vd = 0, codes 0, 8 and 15 | 3.16 nS, 52.17 nS, 92.84 nS |
+| Supply current at vd = 0, code 8 | 10.38 nA |
 
 ## Pins
 
@@ -17,7 +17,7 @@ spoilt_gm is a weak-inversion transconductor for slow-signal Gm-C filters in IHP
 | inp, inn | input | differential input, common mode at vcm (see the input common-mode range below) |
 | outp, outn | output | differential output current, held at vcm by the load |
 | vcm | output | common-mode reference from the replica |
-| iref | input | tune reference current sunk from the pin, which sits one NMOS gate voltage below rrep (0.1 V to 0.7 V over the corners, temperatures and codes; row iref_pin). Every bench sinks it with the PTAT model of bench/ptat.spice (a current to vss that fades out as the pin nears vss, as an NMOS output in weak inversion does) and puts 1 pF from the pin to vss |
+| iref | input | tune reference current sunk from the pin, which sits one NMOS gate voltage below ngate, itself two NMOS diode voltages above vss, so that it does not move with the code (0.18 V to 0.52 V over the corners, temperatures and codes; row iref_pin). Every bench sinks it with the PTAT model of bench/ptat.spice (a current to vss that fades out as the pin nears vss, as an NMOS output in weak inversion does) and puts 1 pF from the pin to vss |
 | code0 to code3 | input | tune code, 0 V or vdd, from a register on the same vdd (the code pins follow the supply node in every bench) |
 | rail | output | regulated cell supply, for probing and for further cores |
 
@@ -41,42 +41,51 @@ Limits, worst figures and the place of the worst figure, as signoff's specificat
 
 | Name | Row | Limit | Typical | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gm_mid | Gm at vd = 0, mid code 8, floating load (i(outp) - i(outn))/2 with both outputs at vcm | at least 40, at most 60 | 52.17 | 52.174 | nS | tt | 52.174 | 52.174 | met |
-| gm_flatness | largest abs(Gm(vd)/Gm(0) - 1) for abs(vd) up to 100 mV, mid code | at most 8 | 2.267 | 3.2469 | % | ff temp=-40 | 2.1779 | 3.2469 | met |
-| gm_flatness_codes | largest abs(Gm(vd)/Gm(0) - 1) for abs(vd) up to 100 mV, at the lowest and highest codes | at most 8 | 0.804 to 5.141 | 5.2022 | % | ff code=0 temp=27 | 0.73856 | 5.2022 | met |
-| supply_current | current into vdd of the core, the regulator and the tune array at mid code, vd = 0 | at most 15 | 7.623 | 10.197 | nA | ff temp=125 | 5.9225 | 10.197 | met |
-| offset_sigma | input offset, the vd at which the floating-load current is zero, over 40 fixed-seed mismatch samples | at most 3 |  | 1.015 | mV | tt, sigma of 40 samples | 1.015 | 1.015 | met |
-| offset_sigma_codes | input offset over 40 fixed-seed mismatch samples, at the lowest and highest codes | at most 3 |  | 1.0181 | mV | tt code=15, sigma of 40 samples | 1.0112 | 1.0181 | met |
-| gm_mid_spread | Gm at vd = 0, mid code 8, in every one of 40 fixed-seed mismatch samples | at least 40, at most 60 |  | 57.152 | nS | tt sample 9 | 48.971 | 57.152 | met |
-| gm_temperature | abs(Gm(T)/Gm(27 C) - 1) at mid code, iref from the PTAT model | at most 12 |  | 7.6437 | % | ss temp=125 | 1.73 | 7.6437 | met |
-| gm_temperature_codes | abs(Gm(T)/Gm(27 C) - 1) at the lowest and highest codes, iref from the PTAT model | at most 12 |  | 7.3542 | % | ss code=15 temp=125 | 0.48629 | 7.3542 | met |
-| gm_line | (largest Gm - least Gm) over vdd from 2.7 V to 3.6 V, as a share of Gm at 3.3 V, mid code | at most 3 | 0.01572 | 0.25115 | % | ff temp=125 | 0.0073033 | 0.25115 | met |
-| gm_line_codes | (largest Gm - least Gm) over vdd from 2.7 V to 3.6 V, as a share of Gm at 3.3 V, at the lowest and highest codes | at most 3 | 0.01389 to 0.03566 | 2.6037 | % | ff code=0 temp=125 | 0.0049595 | 2.6037 | met |
-| startup | time from the start of a 1 ms vdd ramp until rail stays within 1 % of its final value | at most 50 | 2.129 to 2.815 | 3.036 | ms | ss code=0 temp=27 | 1.6402 | 3.036 | met |
-| tune_ratio | largest Gm over least Gm across all 16 codes, each code operating | at least 15 | 29.46 | 26.291 |  | ff temp=125 | 26.291 | 29.492 | met (stretch) |
-| phase_margin | phase margin of the rail loop, from its loop gain measured by a probe, at the lowest, mid and highest codes | at least 45 | 56.36 to 57.32 | 53.111 | deg | ff code=8 temp=125 | 53.111 | 60.432 | met (stretch) |
-| cell_area | layout area of the whole block | at most 15000 |  | 14578 | um2 | the bounding box of spoilt_gm | 14578 | 14578 | met (stretch) |
-| noise | input-referred noise integrated from 1 Hz to 1 kHz at mid code | at most 70 | 17.39 | 17.66 | uV | ss | 17.135 | 17.66 | met (stretch) |
-| cm2f | common-mode output current at twice the signal frequency over the differential fundamental, vd of 100 mV peak | no limit | 2.595 | 2.5947 | % | tt | 2.4264 | 2.7621 | measured (stretch) |
-| line_step | largest rail excursion after a vdd step from 2.7 V to 3.6 V in 10 us, mid code, with the code pins following vdd and the iref source's capacitance of the pin table | at most 100 | 36.2 | 39.453 | mV | ff | 33.366 | 39.453 | met (stretch) |
-| gm_common_mode | largest abs(Gm/Gm(vcm) - 1) with the input common mode 30 mV above and below vcm, mid code | no limit | 15.21 | 21.021 | % | tt temp=-40 | 9.8501 | 21.662 | measured (stretch) |
-| cm_transconductance | common-mode output current (i(outp) + i(outn))/2 per volt of input common mode around vcm, mid code | no limit | -73.12 | -73.056 | nS | tt temp=-40 | -73.727 | -67.76 | measured (stretch) |
+| gm_mid | Gm at vd = 0, mid code 8, floating load (i(outp) - i(outn))/2 with both outputs at vcm | at least 40, at most 60 | 52.17 | 52.166 | nS | tt | 52.166 | 52.166 | met |
+| gm_flatness | largest abs(Gm(vd)/Gm(0) - 1) for abs(vd) up to 100 mV, mid code | at most 8 | 2.296 | 3.2928 | % | ff temp=-40 | 2.1702 | 3.2928 | met |
+| gm_flatness_codes | largest abs(Gm(vd)/Gm(0) - 1) for abs(vd) up to 100 mV, at the lowest and highest codes | at most 8 | 0.8181 to 5.129 | 5.1506 | % | fs code=0 temp=27 | 0.71138 | 5.1506 | met |
+| supply_current | current into vdd of the core, the regulator and the tune array at mid code, vd = 0 | at most 15 | 10.38 | 13.78 | nA | ff temp=125 | 8.0498 | 13.78 | met |
+| offset_sigma | input offset, the vd at which the floating-load current is zero, over 40 fixed-seed mismatch samples | at most 3 |  | 0.91398 | mV | tt, sigma of 40 samples | 0.91398 | 0.91398 | met |
+| offset_sigma_codes | input offset over 40 fixed-seed mismatch samples, at the lowest and highest codes | at most 3 |  | 0.91774 | mV | tt code=15, sigma of 40 samples | 0.90909 | 0.91774 | met |
+| gm_mid_spread | Gm at vd = 0, mid code 8, in every one of 40 fixed-seed mismatch samples | at least 40, at most 60 |  | 57.799 | nS | tt sample 27 | 47.802 | 57.799 | met |
+| gm_temperature | abs(Gm(T)/Gm(27 C) - 1) at mid code, iref from the PTAT model | at most 12 |  | 7.4348 | % | ss temp=125 | 1.722 | 7.4348 | met |
+| gm_temperature_codes | abs(Gm(T)/Gm(27 C) - 1) at the lowest and highest codes, iref from the PTAT model | at most 12 |  | 9.7998 | % | ff code=0 temp=125 | 1.3805 | 9.7998 | met |
+| gm_temperature_wells | abs(Gm(125 C)/Gm(27 C) - 1) at codes 0, 8 and 15, iref from the PTAT model, with the junction of every n-well to the substrate added to the extracted netlist from the kit's diode models and the wells' drawn areas and perimeters, since extraction leaves these junctions out | at most 12 |  | 9.1015 | % | ff code=0 temp=125 | 4.1775 | 9.1015 | met |
+| gm_line | (largest Gm - least Gm) over vdd from 2.7 V to 3.6 V, as a share of Gm at 3.3 V, mid code | at most 3 | 0.01754 | 0.4108 | % | ff temp=125 | 0.0099413 | 0.4108 | met |
+| gm_line_codes | (largest Gm - least Gm) over vdd from 2.7 V to 3.6 V, as a share of Gm at 3.3 V, at the lowest and highest codes | at most 3 | 0.008009 to 0.01395 | 2.4193 | % | ff code=0 temp=125 | 0.0057558 | 2.4193 | met |
+| startup | time from the start of a 1 ms vdd ramp until rail stays within 1 % of its final value | at most 50 | 2.151 to 2.557 | 2.7554 | ms | ss code=0 temp=125 | 1.9884 | 2.7554 | met |
+| tune_ratio | largest Gm over least Gm across all 16 codes, each code operating | at least 15 | 29.42 | 25.508 |  | ff temp=125 | 25.508 | 29.458 | met (stretch) |
+| phase_margin | phase margin of the rail loop, from its loop gain measured by a probe, at the lowest, mid and highest codes | at least 45 | 69.8 to 79.87 | 68.191 | deg | ff code=0 temp=27 | 68.191 | 80.978 | met (stretch) |
+| cell_area | layout area of the whole block | at most 15000 |  | 14836 | um2 | the bounding box of spoilt_gm | 14836 | 14836 | met (stretch) |
+| noise | input-referred noise integrated from 1 Hz to 1 kHz at mid code | at most 70 | 17.4 | 17.661 | uV | ss | 17.136 | 17.661 | met (stretch) |
+| cm2f | common-mode output current at twice the signal frequency over the differential fundamental, vd of 100 mV peak | no limit | 2.602 | 2.6023 | % | tt | 2.4342 | 2.7699 | measured (stretch) |
+| line_step | largest rail excursion after a vdd step from 2.7 V to 3.6 V in 10 us, mid code, with the code pins following vdd and the iref source's capacitance of the pin table | at most 100 | 30.52 | 31.156 | mV | ff | 30.011 | 31.156 | met (stretch) |
+| gm_common_mode | largest abs(Gm/Gm(vcm) - 1) with the input common mode 30 mV above and below vcm, mid code | no limit | 15.22 | 21.033 | % | tt temp=-40 | 9.8728 | 21.673 | measured (stretch) |
+| cm_transconductance | common-mode output current (i(outp) + i(outn))/2 per volt of input common mode around vcm, mid code | no limit | -73.1 | -73.043 | nS | tt temp=-40 | -73.707 | -67.887 | measured (stretch) |
+| line_step_codes | largest rail excursion after a vdd step from 2.7 V to 3.6 V in 10 us, at the lowest and highest codes | at most 100 | 27.01 to 36.99 | 38.511 | mV | ss code=0 temp=-40 | 25.998 | 38.511 | met (stretch) |
+| line_step_down | largest rail excursion after a vdd step from 3.6 V to 2.7 V in 10 us, mid code | at most 100 |  |  | mV |  |  |  | not measured (stretch) |
+| line_step_down_codes | largest rail excursion after a vdd step from 3.6 V to 2.7 V in 10 us, at the lowest and highest codes | at most 100 |  |  | mV |  |  |  | not measured (stretch) |
+| supply_rejection | largest peak-to-peak change of Gm, as a share of Gm, with a 50 mV peak sine on vdd at 50 Hz and at 1 kHz (the code pins following vdd), mid code; 0.3 % is the DC line limit of 3 % per 0.9 V taken over 0.1 V | at most 0.3 |  |  | % |  |  |  | not measured (stretch) |
+| code_settle | longest time after a code change (7 to 8, 8 to 7, 0 to 15 and 15 to 0, edges of 100 ns, vd held at 10 mV) until Gm stays within 1 % of its final value | at most 2 | 1.742 | 1.8995 | ms | ss temp=125 | 1.5426 | 1.8995 | met (stretch) |
+| code_overshoot | largest abs(Gm) during a code change of code_settle over the greater of the two codes' settled Gm | at most 1.5 | 1.339 | 1.4099 |  | ff temp=27 | 1.1926 | 1.4099 | met (stretch) |
 | core_gm | Gm of gm_core at vd = 0 with its rail set so that a replica core draws a fixed 4 nA, so Gm follows 1/T | no limit | 52.23 | 67.76 | nS | tt temp=-40 | 37.653 | 68.383 | measured (stretch) |
 | core_flatness | largest abs(Gm(vd)/Gm(0) - 1) of gm_core for abs(vd) up to 100 mV | at most 8 | 2.264 | 3.7457 | % | ff temp=-40 | 2.1808 | 3.7457 | met (stretch) |
 | core_current | current into the rail of gm_core at vd = 0 | no limit | 4 | 4 | nA | tt temp=-40 | 4 | 4 | measured (stretch) |
-| dac_ratio | largest Gm over least Gm of a bench-fed gm_core over the 16 codes of tune_dac | at least 15 | 29.44 | 25.762 |  | ff temp=125 | 25.762 | 29.49 | met (stretch) |
-| dac_line | (largest - least) Itune over vdd from 2.7 V to 3.6 V at mid code, as a share of Itune at 3.3 V | no limit | 0.008338 | 0.0082094 | % | tt temp=-40 | 0.0034463 | 0.18706 | measured (stretch) |
-| iref_pin | voltage of the iref pin at vd = 0, which the PTAT source must allow; it sits one NMOS gate voltage below rrep | no limit | 0.3131 to 0.5164 | 0.41852 | V | tt code=0 temp=-40 | 0.12149 | 0.6128 | measured (stretch) |
-| dac_itune_low | Itune at code 0, iref from the PTAT model | no limit | 0.1185 | 0.092024 | nA | tt temp=-40 | 0.092011 | 0.18327 | measured (stretch) |
-| dac_itune_mid | Itune at mid code 8, iref from the PTAT model | no limit | 1.999 | 1.5527 | nA | tt temp=-40 | 1.5526 | 2.637 | measured (stretch) |
-| dac_itune_high | Itune at code 15, iref from the PTAT model | no limit | 3.644 | 2.8305 | nA | tt temp=-40 | 2.8305 | 4.786 | measured (stretch) |
-| noise_density | input-referred density of vd at 1 kHz, mid code | no limit | 496.8 | 429.86 | nV/rtHz | tt temp=-40 | 425.79 | 613.09 | measured (stretch) |
-| budget_core | current of the pass device, which feeds gm_core at mid code, vd = 0 | no limit | 3.993 | 3.1023 | nA | tt temp=-40 | 3.1018 | 5.2585 | measured (stretch) |
-| budget_replica | tune current into the replica at mid code, vd = 0 | no limit | 1.999 | 1.5532 | nA | tt temp=-40 | 1.553 | 2.6425 | measured (stretch) |
-| budget_amp | current of the error amplifier at mid code, vd = 0 | no limit | 1.395 | 1.0845 | nA | tt temp=-40 | 1.0841 | 1.8533 | measured (stretch) |
-| budget_reference | reference and cascode bias current of tune_dac at mid code, vd = 0 | no limit | 0.2351 | 0.18264 | nA | tt temp=-40 | 0.18262 | 0.32199 | measured (stretch) |
-| budget_logic | current of the code inverters at mid code, vd = 0 | no limit | 0.0006685 | 0.00027156 | nA | tt temp=-40 | 0.00018143 | 0.12073 | measured (stretch) |
-| gm_shape_points | Gm at vd = 75 mV from vd held at 73 mV and 77 mV, less Gm there from the ramp's 9 mV window, as a share of Gm(0) | no limit | 0.006915 to 0.02073 | 0.020725 | % | tt code=0 points=1 | 0.0069154 | 0.020725 | measured (stretch) |
+| dac_ratio | largest Gm over least Gm of a bench-fed gm_core over the 16 codes of tune_dac | at least 15 | 29.44 | 26.601 |  | ff temp=125 | 26.601 | 29.489 | met (stretch) |
+| dac_line | (largest - least) Itune over vdd from 2.7 V to 3.6 V at mid code, as a share of Itune at 3.3 V | no limit | 0.02109 | 0.025959 | % | tt temp=-40 | 0.016303 | 0.52276 | measured (stretch) |
+| iref_pin | voltage of the iref pin at vd = 0, which the PTAT source must allow; it sits one NMOS gate voltage below ngate, two NMOS diode voltages above vss | no limit | 0.3848 to 0.3848 | 0.47938 | V | tt code=0 temp=-40 | 0.18059 | 0.5234 | measured (stretch) |
+| dac_itune_low | Itune at code 0, iref from the PTAT model | no limit | 0.1185 | 0.09203 | nA | tt temp=-40 | 0.092016 | 0.17726 | measured (stretch) |
+| dac_itune_mid | Itune at mid code 8, iref from the PTAT model | no limit | 1.999 | 1.5527 | nA | tt temp=-40 | 1.5521 | 2.6265 | measured (stretch) |
+| dac_itune_high | Itune at code 15, iref from the PTAT model | no limit | 3.644 | 2.8305 | nA | tt temp=-40 | 2.8299 | 4.7765 | measured (stretch) |
+| wells_leakage | junction leakage of every n-well to the substrate at 125 C, from the kit's diode models, which the supply_current row does not see | no limit |  | 7.2571 | nA | tt code=0 temp=125 | 7.2554 | 7.2587 | measured (stretch) |
+| noise_density | input-referred density of vd at 1 kHz, mid code | no limit | 496.9 | 429.88 | nV/rtHz | tt temp=-40 | 425.81 | 612.48 | measured (stretch) |
+| budget_core | current of the pass device, which feeds gm_core at mid code, vd = 0 | no limit | 3.992 | 3.1014 | nA | tt temp=-40 | 3.1008 | 5.244 | measured (stretch) |
+| budget_replica | current of the tune array at mid code, vd = 0: into the replica, and from the branches that are off into the dump | no limit | 3.645 | 2.8311 | nA | tt temp=-40 | 2.8303 | 4.8141 | measured (stretch) |
+| budget_amp | current of the error amplifier at mid code, vd = 0 | no limit | 1.867 | 1.4509 | nA | tt temp=-40 | 1.45 | 2.5027 | measured (stretch) |
+| budget_reference | current of tune_dac's reference, cascode bias and pin bias at mid code, vd = 0 | no limit | 0.471 | 0.36573 | nA | tt temp=-40 | 0.36552 | 0.64545 | measured (stretch) |
+| budget_logic | current of the code inverters, the switch drivers and their low-swing supply at mid code, vd = 0 | no limit | 0.4011 | 0.3054 | nA | tt temp=-40 | 0.30328 | 0.57391 | measured (stretch) |
+| budget_dump | part of the tune array's current that the branches that are off send to vss through the dump at mid code, vd = 0 | no limit | 1.645 | 1.278 | nA | tt temp=-40 | 1.2777 | 2.1606 | measured (stretch) |
+| gm_shape_points | Gm at vd = 75 mV from vd held at 73 mV and 77 mV, less Gm there from the ramp's 9 mV window, as a share of Gm(0) | no limit | -0.02967 to 0.05574 | 0.055744 | % | tt code=0 points=1 | -0.029671 | 0.055744 | measured (stretch) |
 
 ## Gm against vd
 
@@ -92,48 +101,48 @@ Gm at vd = 0 of the extracted block at every code, at tt and -40 C, 27 C, 125 C,
 
 | Code | Gm at -40 C (nS) | Gm at 27 C (nS) | Gm at 125 C (nS) |
 |---|---|---|---|
-| 0 | 3.23 | 3.15 | 3.21 |
-| 1 | 9.64 | 9.42 | 9.06 |
-| 2 | 16.00 | 15.66 | 14.80 |
-| 3 | 22.31 | 21.85 | 20.59 |
-| 4 | 28.57 | 28.01 | 26.21 |
-| 5 | 34.78 | 34.11 | 31.94 |
-| 6 | 40.93 | 40.18 | 37.56 |
-| 7 | 47.04 | 46.20 | 43.21 |
-| 8 | 53.09 | 52.17 | 48.64 |
-| 9 | 59.10 | 58.11 | 54.22 |
-| 10 | 65.06 | 64.00 | 59.71 |
-| 11 | 70.97 | 69.85 | 65.22 |
-| 12 | 76.84 | 75.66 | 70.58 |
-| 13 | 82.66 | 81.43 | 76.01 |
-| 14 | 88.44 | 87.16 | 81.36 |
-| 15 | 94.18 | 92.85 | 86.74 |
+| 0 | 3.24 | 3.16 | 3.35 |
+| 1 | 9.64 | 9.42 | 9.18 |
+| 2 | 16.01 | 15.66 | 14.90 |
+| 3 | 22.32 | 21.85 | 20.69 |
+| 4 | 28.57 | 28.01 | 26.28 |
+| 5 | 34.78 | 34.11 | 32.01 |
+| 6 | 40.93 | 40.17 | 37.63 |
+| 7 | 47.04 | 46.19 | 43.28 |
+| 8 | 53.09 | 52.17 | 48.67 |
+| 9 | 59.09 | 58.10 | 54.26 |
+| 10 | 65.05 | 63.99 | 59.73 |
+| 11 | 70.97 | 69.84 | 65.25 |
+| 12 | 76.83 | 75.65 | 70.58 |
+| 13 | 82.65 | 81.42 | 76.03 |
+| 14 | 88.43 | 87.15 | 81.37 |
+| 15 | 94.16 | 92.84 | 86.75 |
 
 ## Behavioural model
 
 veriloga/spoilt_gm.va models the block with the pins of its symbol. veriloga/spoilt_gm.spice holds the model card and a subcircuit spoilt_gm around it, so a bench runs on the model when it includes that file in place of the extracted netlist and its .spiceinit loads build/spoilt_gm.osdi (`make veriloga`).
 
-The model reads the current sunk at iref as Iu, sets Itune = Iu (0.5 + code) plus a junction leakage that matters only when hot, and gives each half of the core the current 2 Itune. Each half follows the spoilt-source law of *Spoilt current source*, section Equations, with n from the kit's device slopes. The tail ratio, a stretch of x and the Gm at balance are fitted to the extracted block, as linear functions of the core current and the temperature. The supply current is the core's P tail current plus Itune for the replica, a fitted share of Itune for the amplifier, and the reference current. vcm and rail are voltage outputs of 1 Mohm set by fitted levels and temperature slopes, and do not follow the code. The model does not model the input common mode, the output voltage, noise, mismatch, other process corners or the supply below 2.7 V, where its currents fade out about 2 V.
+The model reads the current sunk at iref as Iu, sets Itune = Iu (0.5 + code) plus a junction leakage that matters only when hot, and gives each half of the core the current 2 Itune. Each half follows the spoilt-source law of *Spoilt current source*, section Equations, with n from the kit's device slopes. The tail ratio, a stretch of x and the Gm at balance are fitted to the extracted block, as linear functions of the core current and the temperature. The supply current is the core's P tail current plus the whole tune array of 15.5 Iu, which runs at every code to the replica or the dump, a fitted share of Itune for the amplifier, a fitted number of Iu for the bias branches, and the reference current. vcm and rail are voltage outputs of 1 Mohm set by fitted levels and temperature slopes, and do not follow the code. The model does not model the input common mode, the output voltage, noise, mismatch, other process corners or the supply below 2.7 V, where its currents fade out about 2 V.
 
 The model is held to the extracted block by `make model-track` at tt and 3.3 V, at codes 0, 8, 15 and -40 C, 27 C, 125 C, over vd from -150 mV to 150 mV. The error is the model's Gm less the transistor Gm as a share of the transistor Gm at vd = 0, and its tolerance is 2 %, a quarter of the flatness limit, so a filter corner set on the model lands within that share on the block. The card is fitted at these same points, so the check shows that the card still describes the block, not how it predicts points between them.
 
 | Code | T (C) | Gm(0) transistor (nS) | Gm(0) model (nS) | Largest error (%) | At vd (mV) | Supply transistor (nA) | Supply model (nA) |
 |---|---|---|---|---|---|---|---|
-| 0 | -40 | 3.23 | 3.23 | +0.58 | -144.9 | 0.52 | 0.52 |
-| 0 | 27 | 3.15 | 3.16 | +0.54 | +97.8 | 0.67 | 0.67 |
-| 0 | 125 | 3.21 | 3.27 | +1.94 | +10.8 | 0.97 | 0.96 |
-| 8 | -40 | 53.10 | 52.88 | +0.96 | -86.7 | 5.92 | 5.90 |
-| 8 | 27 | 52.18 | 52.15 | +0.88 | -145.2 | 7.62 | 7.59 |
-| 8 | 125 | 48.65 | 48.36 | -1.72 | -124.2 | 9.91 | 10.15 |
-| 15 | -40 | 94.18 | 93.15 | -1.17 | +145.5 | 10.65 | 10.60 |
-| 15 | 27 | 92.85 | 92.61 | -0.27 | -1.5 | 13.71 | 13.65 |
-| 15 | 125 | 86.74 | 86.39 | -1.93 | +139.5 | 17.83 | 18.18 |
+| 0 | -40 | 3.24 | 3.23 | -0.55 | +104.4 | 4.12 | 4.09 |
+| 0 | 27 | 3.16 | 3.16 | -0.45 | -113.1 | 5.31 | 5.26 |
+| 0 | 125 | 3.35 | 3.37 | -0.57 | -128.4 | 7.00 | 7.05 |
+| 8 | -40 | 53.09 | 52.87 | +1.01 | +88.2 | 8.06 | 7.95 |
+| 8 | 27 | 52.17 | 52.14 | +0.90 | +143.1 | 10.38 | 10.23 |
+| 8 | 125 | 48.67 | 48.98 | +0.64 | -0.6 | 13.46 | 13.64 |
+| 15 | -40 | 94.16 | 93.10 | -1.21 | -144.9 | 11.50 | 11.33 |
+| 15 | 27 | 92.84 | 92.58 | -0.27 | -1.2 | 14.81 | 14.58 |
+| 15 | 125 | 86.76 | 87.39 | -0.85 | -141.0 | 19.14 | 19.41 |
 
-The largest error is 1.94 % at code 0, 125 C. The supply current is reported and not held to a tolerance. The transistor Gm(0) of these runs agrees with the tune bench's within 1 % at every code and temperature that both run, which the generator checks.
+The largest error is 1.21 % at code 15, -40 C. The supply current is reported and not held to a tolerance. The transistor Gm(0) of these runs agrees with the tune bench's within 1 % at every code and temperature that both run, which the generator checks.
 
 ## Runs
 
-The page was made at commit 0038b15f4554 (2026-12-24), from the runs then in build/.
+The page was made at commit 37b8e676dc52 (2026-12-24), with uncommitted changes, from the runs then in build/.
 
 | Figures | Run |
 |---|---|
