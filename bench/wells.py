@@ -9,8 +9,9 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from loop import (BENCH_NETS, LoopError, bench_main, cell_block, keyword, read_element, read_statements, simulate,
-                  subckt_ports, words)
+from loop import (BENCH_NETS, LoopError, bench_main, cell_block, keyword, loop_figures, power_up, read_element,
+                  read_runs, read_statements, simulate, split_pass_gate, subckt_ports, words)
+from loop import write_deck as write_loop_deck
 
 LAYOUT_HELPER = Path(__file__).resolve().parent / "wells_layout.py"
 SURROUNDINGS = "bench/surroundings.spice"
@@ -23,7 +24,9 @@ LOG = "wells.log"
 HIERARCHY = "wells_schematic.json"
 TABLE = "wells_table.txt"
 LEAK_AT = "9.9m"
-FIGURE_LINE = re.compile(r"^(gm_run_ns|gm_27_ns|gm_drift_pct|wells_leak_\d+) = (\S+)$")
+FIGURE_LINE = re.compile(r"^(gm_run_ns|gm_27_ns|gm_drift_pct|idd_na|wells_leak_\d+) = (\S+)$")
+DRIFT_FIGURES = ("gm_run_ns", "gm_27_ns", "gm_drift_pct")
+SUPPLY_FIGURES = ("idd_na",)
 
 # the well junction
 #
@@ -76,6 +79,36 @@ let gm_drift_pct = 100*abs(gm_run/gm_27 - 1)
 echo gm_run_ns = $$&gm_run
 echo gm_27_ns = $$&gm_27
 echo gm_drift_pct = $$&gm_drift_pct
+.endc
+.end
+"""
+
+# the current into vdd at the corner's temperature, taken as the dc bench
+# takes it: vd = 0, 9 ms after the end of a 1 ms ramp of vdd
+SUPPLY_TEMPLATE = """* current into vdd with the junction of every n-well to the substrate
+.include "$header"
+.include "$netlist"
+.include "$root/bench/code_register.spice"
+.include "$root/bench/ptat.spice"
+.include "$root/bench/surroundings.spice"
+.include "$root/bench/options.spice"
+.param code=$code
+
+vsupply vdd 0 PWL(0 0 1m {vdd})
+vd vd 0 0
+
+.control
+set num_threads=1
+tran 0.2m 10m uic
+.include $root/bench/code_check.spice
+meas tran supply_at_end find i(vsupply) at=$leak_at
+let idd_na = -supply_at_end*1e9
+if idd_na <= 0
+  echo Error: no current into vdd
+  quit 1
+end
+echo idd_na = $$&idd_na
+$leakage
 .endc
 .end
 """
@@ -288,7 +321,7 @@ def check_surroundings(root, cell, ports):
                          f"{SURROUNDINGS} ({' '.join(nets)})")
 
 
-def write_deck(folder, text, header, root, code, junctions):
+def write_deck(folder, text, header, root, code, junctions, template=DECK_TEMPLATE):
     folder = Path(folder)
     for include in INCLUDES:
         if not (Path(root) / "bench" / include).is_file():
@@ -300,13 +333,13 @@ def write_deck(folder, text, header, root, code, junctions):
         leakage.append(f"meas tran wells_leak_{index} find {junction.vector} at={LEAK_AT}")
         leakage.append(f"echo wells_leak_{index} = $&wells_leak_{index}")
     deck = folder / DECK
-    deck.write_text(Template(DECK_TEMPLATE).substitute(
+    deck.write_text(Template(template).substitute(
         header=Path(header).resolve(), netlist=netlist.resolve(), root=Path(root).resolve(), code=code,
-        leakage="\n".join(leakage)))
+        leakage="\n".join(leakage), leak_at=LEAK_AT))
     return deck
 
 
-def read_figures(log, junctions):
+def read_figures(log, junctions, names=DRIFT_FIGURES):
     found = {}
     for line in Path(log).read_text(errors="replace").splitlines():
         match = FIGURE_LINE.match(line.strip())
@@ -321,12 +354,15 @@ def read_figures(log, junctions):
             raise WellsError(f"{Path(log).name} prints {name} = {value}, not a number") from None
         if not math.isfinite(found[name]):
             raise WellsError(f"{Path(log).name} prints {name} = {value}")
-    expected = ["gm_run_ns", "gm_27_ns", "gm_drift_pct"] + [f"wells_leak_{k}" for k in range(1, len(junctions) + 1)]
+    expected = list(names) + [f"wells_leak_{k}" for k in range(1, len(junctions) + 1)]
     missing = [name for name in expected if name not in found]
     if missing:
         raise WellsError(f"{Path(log).name} prints no {missing[0]}")
 
-    figures = {name: found[name] for name in ("gm_run_ns", "gm_27_ns", "gm_drift_pct")}
+    unexpected = sorted(set(found) - set(expected))
+    if unexpected:
+        raise WellsError(f"{Path(log).name} prints {unexpected[0]}, which this run does not make")
+    figures = {name: found[name] for name in names}
     for index, junction in enumerate(junctions, 1):
         figures[junction.figure] = found[f"wells_leak_{index}"] * 1e9
     figures["leak_na"] = sum(figures[junction.figure] for junction in junctions)
@@ -409,8 +445,15 @@ def hand_leakage(cards, area_um2, perimeter_um, temp_c):
 
 
 # bench
+#
+# three runs share the junctions: drift, Gm at 125 C against 27 C (the
+# gm_temperature_wells row); supply, the current into vdd at the corner's
+# temperature (supply_current_wells); loop, the rail loop's phase margin by
+# the loop bench's probe at the pass gate (phase_margin_wells)
+RUNS = ("drift", "supply", "loop")
 
-def run_bench(netlist, header, folder, root, cell, code, gds=None, schematic=None):
+
+def junction_netlist(netlist, header, folder, root, cell, gds=None, schematic=None):
     root = Path(root)
     netlist = Path(netlist)
     gds = Path(gds) if gds else root / "build/gds" / f"{cell}.gds"
@@ -427,25 +470,42 @@ def run_bench(netlist, header, folder, root, cell, code, gds=None, schematic=Non
     drawn = layout_wells(gds, cell, hierarchy, folder)
     modified, ports, junctions = insert_junctions(text, cell, drawn)
     check_surroundings(root, cell, ports)
+    return modified, junctions
 
-    deck = write_deck(folder, modified, header, root, code, junctions)
+
+def run_bench(netlist, header, folder, root, cell, code, gds=None, schematic=None, run="drift"):
+    if run not in RUNS:
+        raise WellsError(f"no run '{run}': the runs are {', '.join(RUNS)}")
+    modified, junctions = junction_netlist(netlist, header, folder, root, cell, gds, schematic)
+    folder = Path(folder)
+    if run == "loop":
+        deck = write_loop_deck(folder, cell, split_pass_gate(modified, cell), header, root, code)
+        power_up(deck)
+        simulate(deck)
+        return loop_figures(*read_runs(folder))
+    template, names = (SUPPLY_TEMPLATE, SUPPLY_FIGURES) if run == "supply" else (DECK_TEMPLATE, DRIFT_FIGURES)
+    deck = write_deck(folder, modified, header, root, code, junctions, template)
     simulate(deck, outputs=(), log_name=LOG)
-    figures = read_figures(folder / LOG, junctions)
+    figures = read_figures(folder / LOG, junctions, names)
     write_table(folder, junctions, figures)
     return figures
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Gm drift to 27 C with the junction of every n-well added")
+    parser = argparse.ArgumentParser(description="the block with the junction of every n-well added: Gm drift to "
+                                                 "27 C, current into vdd, or the rail loop's phase margin")
     parser.add_argument("--cell", default="spoilt_gm", help="subcircuit in $SIGNOFF_NETLIST (default spoilt_gm)")
     parser.add_argument("--gds", help="layout of the cell (default build/gds/CELL.gds)")
     parser.add_argument("--schematic", help="schematic netlist of the cell (default build/netlist/CELL.spice)")
+    parser.add_argument("--run", default="drift", choices=RUNS, help="what to measure (default drift)")
     arguments = parser.parse_args(argv)
 
     def run(netlist, header, folder, root, cell, code):
-        return run_bench(netlist, header, folder, root, cell, code, arguments.gds, arguments.schematic)
+        return run_bench(netlist, header, folder, root, cell, code, arguments.gds, arguments.schematic,
+                         arguments.run)
 
-    return bench_main("wells", parser.description, run, ["--cell", arguments.cell])
+    name = "wells" if arguments.run == "drift" else f"wells {arguments.run}"
+    return bench_main(name, parser.description, run, ["--cell", arguments.cell])
 
 
 if __name__ == "__main__":

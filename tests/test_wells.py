@@ -360,6 +360,63 @@ def test_garbled_log_fails(old, new, message):
         wells.read_figures(folder / "wells.log", junctions())
 
 
+SUPPLY_LOG = """wells_leak_1 = 1.5E-09
+wells_leak_2 = 2.5E-10
+idd_na = 12.5
+"""
+
+
+def test_supply_figures_are_read():
+    folder = scratch("supply_figures")
+    (folder / "wells.log").write_text(SUPPLY_LOG)
+    figures = wells.read_figures(folder / "wells.log", junctions(), wells.SUPPLY_FIGURES)
+    assert list(figures) == ["idd_na", "leak_rail_na", "leak_vdd_na", "leak_na"]
+    assert figures["idd_na"] == pytest.approx(12.5)
+
+
+@pytest.mark.parametrize("text, names, message", [
+    (SUPPLY_LOG.replace("idd_na = 12.5\n", ""), wells.SUPPLY_FIGURES, "prints no idd_na"),
+    (SUPPLY_LOG, wells.DRIFT_FIGURES, "prints no gm_run_ns"),
+    (LOG + "idd_na = 12.5\n", wells.SUPPLY_FIGURES, "prints gm_27_ns, which this run does not make"),
+    (SUPPLY_LOG.replace("12.5", "12,5"), wells.SUPPLY_FIGURES, "idd_na = 12,5, not a number"),
+], ids=["missing", "drift run reads a supply log", "supply run reads a drift log", "garbled"])
+def test_log_of_another_run_or_garbled_supply_fails(text, names, message):
+    folder = scratch("supply_garbled")
+    (folder / "wells.log").write_text(text)
+    with pytest.raises(wells.WellsError, match=message):
+        wells.read_figures(folder / "wells.log", junctions(), names)
+
+
+def test_supply_deck_measures_vdd_before_vd_moves():
+    folder = scratch("supply_deck")
+    _, _, found = wells.insert_junctions((CASES / "wells_block.spice").read_text(), "spoilt_gm", WELLS)
+    deck = wells.write_deck(folder, "* cells\n", folder / "header.spice", ROOT, 8, found, wells.SUPPLY_TEMPLATE)
+    text = deck.read_text()
+    assert "vd vd 0 0" in text and "tran 0.2m 10m uic" in text
+    assert "meas tran supply_at_end find i(vsupply) at=9.9m" in text
+    assert "meas tran wells_leak_2 find i(v.xdut.vwells_vdd) at=9.9m" in text
+    assert "$" not in text.replace("$&", "")
+
+
+def test_unknown_run_fails():
+    with pytest.raises(wells.WellsError, match="no run 'ripple'"):
+        wells.run_bench(CASES / "wells_block.spice", CASES / "wells_block.spice", scratch("unknown_run"), ROOT,
+                        "spoilt_gm", 8, run="ripple")
+    done = subprocess.run([sys.executable, str(ROOT / "bench/wells.py"), "--run", "ripple"], capture_output=True,
+                          text=True, cwd=ROOT)
+    assert done.returncode != 0 and "invalid choice: 'ripple'" in done.stderr
+
+
+def test_loop_run_cuts_the_pass_gate_of_the_block_with_junctions():
+    text = (CASES / "wells_block.spice").read_text().replace(".ends", "XP rail pg vdd vdd sg13_hv_pmos w=2u l=10u\n.ends")
+    modified, _, _ = wells.insert_junctions(text, "spoilt_gm", WELLS)
+    split = loop.split_pass_gate(modified, "spoilt_gm")
+    lines = split.text.splitlines()
+    assert "xwells_rail wells_rail vss ddnwpsub ab=1200p pb=140u" in lines
+    assert split.amp_net == "pg" and split.devices == ["XP"]
+    assert f"XP rail {split.gate_net} vdd vdd sg13_hv_pmos w=2u l=10u" in lines
+
+
 # hand figure against ngspice
 
 def test_hand_leakage_matches_ngspice_at_125_c():
