@@ -48,7 +48,7 @@ RAMP_LINE = "vsupply vdd 0 PWL(0 0 1m {vdd})"
 POWER_UP_CONTROL = """.control
 set num_threads=1
 set filetype=ascii
-tran 20u 10m 9.98m 20u
+tran 20u 10m 9.98m 20u{uic}
 write {run}
 .endc
 .end
@@ -271,7 +271,7 @@ def bench_instance(cell, split):
 
 
 # the bench deck up to its control block, with vdd ramped and no .nodeset
-def write_power_up_deck(deck):
+def write_power_up_deck(deck, uic=False):
     deck = Path(deck)
     head, found, _ = deck.read_text().partition("\n.control")
     if not found:
@@ -287,7 +287,7 @@ def write_power_up_deck(deck):
             continue
         lines.append(RAMP_LINE if line.strip() == SUPPLY_LINE else line)
     start = deck.parent / POWER_UP_DECK
-    start.write_text("\n".join(lines) + "\n" + POWER_UP_CONTROL.format(run=POWER_UP_RUN))
+    start.write_text("\n".join(lines) + "\n" + POWER_UP_CONTROL.format(run=POWER_UP_RUN, uic=" uic" if uic else ""))
     return start
 
 
@@ -362,10 +362,12 @@ def write_nodeset(folder, voltages):
 
 
 # runs the power-up and leaves the .nodeset file that the bench deck includes
-def power_up(deck):
+# uic starts the ramp from every node at 0 V without an operating point at
+# vdd = 0, which the kit's well junctions can deny at 27 C (bench/wells.py)
+def power_up(deck, uic=False):
     deck = Path(deck)
     (deck.parent / NODESET).unlink(missing_ok=True)
-    start = write_power_up_deck(deck)
+    start = write_power_up_deck(deck, uic)
     simulate(start, outputs=(POWER_UP_RUN,), log_name=POWER_UP_LOG)
     return write_nodeset(deck.parent, read_final_voltages(deck.parent / POWER_UP_RUN))
 

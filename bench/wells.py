@@ -133,6 +133,7 @@ class Junction:
     meter: str
     vector: str
     figure: str
+    instance: str = ""
 
 
 # schematic hierarchy
@@ -290,9 +291,9 @@ def insert_junctions(text, cell, wells):
         meter = fresh(f"vwells_{plain(well.net)}", used)
         node = fresh(f"wells_{plain(well.net)}", used)
         lines.append(f"{meter} {well.net} {node} 0")
-        lines.append(f"{fresh(f'xwells_{plain(well.net)}', used)} {node} {SUBSTRATE} {JUNCTION} "
-                     f"ab={well.area_um2:.9g}p pb={well.perimeter_um:.9g}u")
-        junctions.append(Junction(well, meter, f"i(v.xdut.{meter})", f"leak_{plain(well.net)}_na"))
+        instance = fresh(f"xwells_{plain(well.net)}", used)
+        lines.append(f"{instance} {node} {SUBSTRATE} {JUNCTION} ab={well.area_um2:.9g}p pb={well.perimeter_um:.9g}u")
+        junctions.append(Junction(well, meter, f"i(v.xdut.{meter})", f"leak_{plain(well.net)}_na", instance))
     figures = [junction.figure for junction in junctions]
     if len(set(figures)) != len(figures):
         raise WellsError(f"two well nets give the same figure name: {', '.join(figures)}")
@@ -444,12 +445,85 @@ def hand_leakage(cards, area_um2, perimeter_um, temp_c):
             + edge["jsw"] * perimeter_um * temperature_factor(edge, edge.get("ns", 1.0), temp_c))
 
 
+# operating point of the loop run
+#
+# the loop gain is taken about an operating point that ngspice solves from
+# the power-up's .nodeset. With ddnwpsub added, that solve can end with a
+# diode of the junction in a state its own voltage does not give: at tt,
+# code 8, 27 C the capacitance diode doutcaparea, 1.02 V in reverse,
+# carried 0.26 nA forward with 4.8 uS, and at -40 C, code 0, 0.68 pA with
+# 0.17 mS, against 5 fS for the same diode alone at that voltage; the power-up
+# run, a transient, shows no such current. A diode in reverse or forward
+# gives at most its current over its emission voltage, and breakdown with
+# the cards' least nbv of 0.5 twice that, so the run stops where a diode's
+# conductance exceeds four times its current over kT/q, plus 1 pS
+JUNCTION_DIODES = ("douter", "douteredge0", "doutcapcorner", "doutcaparea")
+SHOWN = re.compile(r"^\s*(id|gd)\s+(\S+)\s*$")
+TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
+CONDUCTANCE_MARGIN = 4.0
+CONDUCTANCE_FLOOR = 1e-12
+
+
+def show_lines(junctions):
+    return [f"show d.xdut.{junction.instance}.{diode} : id gd" for junction in junctions
+            for diode in JUNCTION_DIODES]
+
+
+def add_shows(deck, junctions):
+    deck = Path(deck)
+    text = deck.read_text()
+    if text.count("\nop\n") != 1:
+        raise WellsError(f"{deck.name} holds {text.count(chr(10) + 'op' + chr(10))} lines 'op', not one")
+    deck.write_text(text.replace("\nop\n", "\nop\n" + "\n".join(show_lines(junctions)) + "\n", 1))
+
+
+def read_shows(log, junctions):
+    text = Path(log).read_text(errors="replace")
+    temperatures = TEMPERATURE_LINE.findall(text)
+    pairs = []
+    current = {}
+    for line in text.splitlines():
+        match = SHOWN.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in current:
+            raise WellsError(f"{Path(log).name}: a device table gives {name} twice")
+        try:
+            current[name] = float(value)
+        except ValueError:
+            raise WellsError(f"{Path(log).name}: {name} = {value}, not a number") from None
+        if len(current) == 2:
+            pairs.append((current["id"], current["gd"]))
+            current = {}
+    expected = [(junction, diode) for junction in junctions for diode in JUNCTION_DIODES]
+    if current or len(pairs) != len(expected):
+        raise WellsError(f"{Path(log).name} shows {len(pairs)} junction diodes, not {len(expected)}")
+    if not temperatures:
+        raise WellsError(f"{Path(log).name} names no temperature of its analysis")
+    return float(temperatures[0]), [(junction, diode, current, conductance)
+                                     for (junction, diode), (current, conductance) in zip(expected, pairs)]
+
+
+def check_junction_state(temp_c, shown):
+    thermal = BOLTZMANN_OVER_CHARGE * (temp_c + KELVIN)
+    for junction, diode, current, conductance in shown:
+        if not (math.isfinite(current) and math.isfinite(conductance)):
+            raise WellsError(f"{diode} of the junction on {junction.well.net} has no operating point")
+        if conductance > CONDUCTANCE_MARGIN * abs(current) / thermal + CONDUCTANCE_FLOOR:
+            raise WellsError(f"at the loop run's operating point ({temp_c:g} C) {diode} of the junction on "
+                             f"{junction.well.net} carries {current:.3g} A with {conductance:.3g} S, a conductance "
+                             "that no junction gives at that current, so the kit's ddnwpsub has no consistent "
+                             "operating point here and the loop gain can't be taken")
+
+
 # bench
 #
 # three runs share the junctions: drift, Gm at 125 C against 27 C (the
 # gm_temperature_wells row); supply, the current into vdd at the corner's
 # temperature (supply_current_wells); loop, the rail loop's phase margin by
-# the loop bench's probe at the pass gate (phase_margin_wells)
+# the loop bench's probe at the pass gate (phase_margin_wells), with its
+# power-up started by uic
 RUNS = ("drift", "supply", "loop")
 
 
@@ -480,8 +554,10 @@ def run_bench(netlist, header, folder, root, cell, code, gds=None, schematic=Non
     folder = Path(folder)
     if run == "loop":
         deck = write_loop_deck(folder, cell, split_pass_gate(modified, cell), header, root, code)
-        power_up(deck)
+        add_shows(deck, junctions)
+        power_up(deck, uic=True)
         simulate(deck)
+        check_junction_state(*read_shows(folder / "loop.log", junctions))
         return loop_figures(*read_runs(folder))
     template, names = (SUPPLY_TEMPLATE, SUPPLY_FIGURES) if run == "supply" else (DECK_TEMPLATE, DRIFT_FIGURES)
     deck = write_deck(folder, modified, header, root, code, junctions, template)

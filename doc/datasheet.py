@@ -132,6 +132,36 @@ def read_row_names(config):
     return names
 
 
+# words that the row's about text in the locked file can't carry: the
+# conditions under which a figure holds, added to the row's description
+ROW_NOTES = {
+    "supply_current": "Taken on the extracted netlist, which has no n-well junction; supply_current_wells adds them.",
+    "phase_margin": "Taken on the extracted netlist, which has no n-well junction; phase_margin_wells adds them.",
+    "code_overshoot": "Taken on the extracted netlist, which has no n-well junction; with the junctions added as the "
+                      "wells bench adds them, the change from 0 to 15 exceeds the limit of 1.5.",
+}
+
+
+def described(name, about):
+    note = ROW_NOTES.get(name)
+    return f"{about}. {note}" if note else about
+
+
+# a sentence for each row that is not met, from its status
+def unmet_sentences(spec_rows):
+    sentences = []
+    for name, _, limit, _, worst, unit, where, _, _, status in spec_rows:
+        if status.startswith("missed"):
+            kind = "stretch row" if "stretch" in status else "row"
+            sentences.append(f"The {kind} {name} is not met: its worst figure is {worst} {unit} at {where}, "
+                             f"against {limit}. It stands on signoff/pending.")
+        elif status.startswith("not measured"):
+            sentences.append(f"The row {name} is not measured yet; it stands on signoff/pending.")
+        elif not status.startswith(("met", "measured")):
+            raise DatasheetError(f"row {name} has the status '{status}', which the page can't put in words")
+    return sentences
+
+
 def typical(values, name):
     found = [value for row, where, value, _ in values if row == name and where.startswith("tt")
              and "sample" not in where and ("temp=" not in where or "temp=27" in where.split())]
@@ -324,6 +354,7 @@ def page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, recor
         "|---|---|---|---|---|---|---|---|---|---|",
         *["| " + " | ".join(row) + " |" for row in spec_rows],
         "",
+        *([" ".join(unmet_sentences(spec_rows)), ""] if unmet_sentences(spec_rows) else []),
         "## Gm against vd",
         "",
         f"Gm of the extracted block (solid) and of the behavioural model (dashed) at tt, from the secant of the "
@@ -410,7 +441,8 @@ def generate(spec, track_folder, out, stamp):
         if row[0] not in names:
             raise DatasheetError(f"{shown(Path(spec) / 'table.md')}: row '{row[0]}' is no [[spec]] of "
                                  f"{shown(CONFIG)}")
-        spec_rows.append([names[row[0]], row[0], row[1], typical(values, names[row[0]])] + row[2:])
+        spec_rows.append([names[row[0]], described(names[row[0]], row[0]), row[1], typical(values, names[row[0]])]
+                         + row[2:])
     tune = read_tune(spec, [temp for temp in temperatures if temp in (-40, 27, 125)])
     records, points = read_track_results(track_folder)
     check_agreement(records, tune)

@@ -806,7 +806,12 @@ signoff/spoilt_gm.toml``) on the present layout, unless another run is named.
        rrep back when the whole array is steered onto it at once.
      - code_settle and code_overshoot at -40 C, 27 C and 125 C, every
        corner.
-     - Before: settling 4.12 ms to 5.61 ms and overshoot 8.46 to 18.6, both worst at ff, -40 C. After: code_settle at most 1.90 ms (ss, 125 C), code_overshoot at most 1.41 (ff, 27 C); line_step_codes at most 38.5 mV (was up to 145 mV at code 15); phase_margin at least 68.2 deg.
+     - Before: settling 4.12 ms to 5.61 ms and overshoot 8.46 to 18.6, both worst at ff, -40 C. After: code_settle at most 1.90 ms (ss, 125 C), code_overshoot at most 1.41 (ff, 27 C); line_step_codes at most 38.5 mV (was up to 145 mV at code 15); phase_margin at least 68.2 deg. code_overshoot is taken without the n-well junctions: with them added as the wells bench adds them, the change from 0 to 15 peaks at 1.60 at tt, 27 C (1.34 without), over the limit of 1.5.
+   * - wells
+     - The n-wells' junctions leak 7.26 nA at 125 C.
+     - None yet.
+     - supply_current_wells, phase_margin_wells.
+     - 21.03 nA at ff, 125 C, against 15 nA; 29.4 deg at tt, code 0, 125 C.
 
 n-well junctions
 ~~~~~~~~~~~~~~~~
@@ -849,11 +854,12 @@ p+ regions of tune_dac on b0 to b3, cas, dump and rrep sit in the well on
 vdd, so their reverse leakage adds to the tune current rather than taking
 from it, and it is part of the extracted devices that every bench solves
 (*Design review*, case D of the findings after the first sign-off). The
-7.26 nA that the wells draw at 125 C is not part of the supply_current row,
-whose dc bench runs on the extracted netlist without them. Were the
-ddnwpsub figure right for the block's plain n-wells, the supply current at
-ff, 125 C would be about 21 nA (13.78 nA and 7.26 nA) against the 15 nA limit. The stretch row
-wells_leakage prints it at every corner.
+dc and loop benches run on the extracted netlist without the junctions, so
+the supply_current and phase_margin rows do not see them. The same bench
+adds them for two more rows: ``--run supply`` takes the current into vdd at
+mid code as the dc bench does (supply_current_wells, binding), and ``--run
+loop`` the rail loop's phase margin by the loop bench's probe
+(phase_margin_wells, stretch). Both rows stand on signoff/pending.
 
 A run of the wells bench on an intermediate layout with only the replica's
 well moved to rail (not kept) still lost Gm at code 0, 125 C. That run did
@@ -903,8 +909,8 @@ typical and 0.9 and 1.1 times that at the capacitor corners.
 The steering keeps the whole array running at every code, so the tune
 array draws 15.5 units at every code where it drew the code's own share
 before; with the low-swing supply, the pin's bias and the tail floor the
-block draws at most 13.78 nA (was 10.20 nA) at ff, 125 C against the limit of 15 nA
-(*Current budget*).
+block draws at most 13.78 nA (was 10.20 nA) at ff, 125 C without the n-well
+junctions, against the limit of 15 nA (*Current budget*).
 
 The same changes made the block more sensitive to supply ripple, which no
 row judged yet. A study deck on the extracted block (tt, 27 C, 50 mV peak at

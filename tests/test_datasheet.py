@@ -92,6 +92,48 @@ def test_page_from_known_inputs():
         assert (folder / "out" / plot).read_bytes().startswith(b"\x89PNG")
 
 
+ROW = ["supply_current_wells", "current into vdd", "at most 15", "", "21.03", "nA", "ff temp=125", "7.8", "21.03"]
+
+
+@pytest.mark.parametrize("status, sentence", [
+    ("met", None),
+    ("measured (stretch)", None),
+    ("missed", "The row supply_current_wells is not met: its worst figure is 21.03 nA at ff temp=125, against "
+               "at most 15. It stands on signoff/pending."),
+    ("missed (stretch)", "The stretch row supply_current_wells is not met"),
+    ("not measured (stretch)", "The row supply_current_wells is not measured yet"),
+], ids=["met", "measured", "missed", "missed stretch", "not measured"])
+def test_unmet_rows_are_put_in_words(status, sentence):
+    found = datasheet.unmet_sentences([ROW + [status]])
+    if sentence is None:
+        assert found == []
+    else:
+        assert len(found) == 1 and found[0].startswith(sentence)
+
+
+def test_unknown_status_fails():
+    with pytest.raises(datasheet.DatasheetError, match="status 'waived', which the page can't put in words"):
+        datasheet.unmet_sentences([ROW + ["waived"]])
+
+
+def test_missed_row_is_named_below_the_table():
+    folder = scratch("missed")
+    spec, track = write_inputs(folder)
+    table = (spec / "table.md").read_text().replace("| 3.1 | % | ss code=0 temp=-40 | 1.9 | 3.1 | met |",
+                                                    "| 9.1 | % | ss code=0 temp=-40 | 1.9 | 9.1 | missed |")
+    (spec / "table.md").write_text(table)
+    datasheet.generate(spec, track, folder / "out", STAMP)
+    text = (folder / "out/spoilt_gm.md").read_text()
+    assert ("The row gm_flatness_codes is not met: its worst figure is 9.1 % at ss code=0 temp=-40, against "
+            "at most 8. It stands on signoff/pending.") in text
+
+
+def test_notes_follow_the_row_they_belong_to():
+    assert datasheet.described("code_overshoot", "peak").startswith("peak. Taken on the extracted netlist")
+    assert "the change from 0 to 15 exceeds the limit of 1.5" in datasheet.described("code_overshoot", "peak")
+    assert datasheet.described("gm_mid", "Gm at vd = 0") == "Gm at vd = 0"
+
+
 def test_same_inputs_give_same_files():
     folder = scratch("twice")
     spec, track = write_inputs(folder)

@@ -417,6 +417,87 @@ def test_loop_run_cuts_the_pass_gate_of_the_block_with_junctions():
     assert f"XP rail {split.gate_net} vdd vdd sg13_hv_pmos w=2u l=10u" in lines
 
 
+# the junctions' state at the loop run's operating point
+
+def shown_log(pairs, temp="125.000000"):
+    lines = [f"Doing analysis at TEMP = {temp} and TNOM = 27.000000"]
+    for current, conductance in pairs:
+        lines += ["     device d.xdut.xwells_rail.do", "      model xdut.xwells_rail:dsub",
+                  f"         id {current}", f"         gd {conductance}", ""]
+    return "\n".join(lines) + "\n"
+
+
+def loop_junctions():
+    return [wells.Junction(well, "", "", f"leak_{well.net}_na", f"xwells_{well.net}") for well in WELLS]
+
+
+def test_shows_name_every_diode_of_every_junction():
+    assert wells.show_lines(loop_junctions())[:2] == ["show d.xdut.xwells_rail.douter : id gd",
+                                                      "show d.xdut.xwells_rail.douteredge0 : id gd"]
+    assert len(wells.show_lines(loop_junctions())) == 8
+
+
+def test_consistent_junctions_pass_at_125_c():
+    folder = scratch("shows_good")
+    # reverse leakage with its tiny conductance, as ngspice gives at 125 C
+    (folder / "loop.log").write_text(shown_log([(-2.7e-9, 5.6e-13)] * 8))
+    temp, shown = wells.read_shows(folder / "loop.log", loop_junctions())
+    assert temp == 125.0 and len(shown) == 8
+    wells.check_junction_state(temp, shown)
+
+
+@pytest.mark.parametrize("current, conductance, passes", [
+    (-2.36e-11, 5.99e-8, False),
+    (2.6e-10, 4.8e-6, False),
+    (-1e-12, 1.1e-12, True),
+    (1e-9, 4 * 1e-9 / 0.0343 * 0.99, True),
+    (1e-9, 4 * 1e-9 / 0.0343 * 1.01 + 1e-12, False),
+], ids=["corner diode at 27 C", "area diode at 27 C", "floor", "just inside", "just past"])
+def test_conductance_against_current(current, conductance, passes):
+    folder = scratch("shows_bound")
+    (folder / "loop.log").write_text(shown_log([(-1e-15, 1e-15)] * 3 + [(current, conductance)] + [(-1e-15, 1e-15)] * 4,
+                                               temp="125.000000"))
+    temp, shown = wells.read_shows(folder / "loop.log", loop_junctions())
+    if passes:
+        wells.check_junction_state(temp, shown)
+    else:
+        with pytest.raises(wells.WellsError, match="doutcaparea of the junction on rail carries"):
+            wells.check_junction_state(temp, shown)
+
+
+@pytest.mark.parametrize("text, message", [
+    (shown_log([(-1e-15, 1e-15)] * 7), "shows 7 junction diodes, not 8"),
+    (shown_log([(-1e-15, 1e-15)] * 8).replace("Doing analysis", "Analysis"), "names no temperature"),
+    (shown_log([(-1e-15, 1e-15)] * 8).replace("gd 1e-15", "gd 1e-15x", 1), "gd = 1e-15x, not a number"),
+    (shown_log([(-1e-15, 1e-15)] * 8).replace("         gd 1e-15\n", "", 1), "gives id twice"),
+], ids=["one short", "no temperature", "garbled value", "gd missing"])
+def test_garbled_shows_fail(text, message):
+    folder = scratch("shows_garbled")
+    (folder / "loop.log").write_text(text)
+    with pytest.raises(wells.WellsError, match=message):
+        wells.read_shows(folder / "loop.log", loop_junctions())
+
+
+def test_nan_state_fails():
+    folder = scratch("shows_nan")
+    (folder / "loop.log").write_text(shown_log([(float("nan"), float("nan"))] + [(-1e-15, 1e-15)] * 7))
+    temp, shown = wells.read_shows(folder / "loop.log", loop_junctions())
+    with pytest.raises(wells.WellsError, match="douter of the junction on rail has no operating point"):
+        wells.check_junction_state(temp, shown)
+
+
+def test_shows_go_after_the_one_op():
+    folder = scratch("shows_deck")
+    deck = folder / "loop.spice"
+    deck.write_text("* deck\n.control\nop\nac dec 20 1 10\n.endc\n")
+    wells.add_shows(deck, loop_junctions())
+    lines = deck.read_text().splitlines()
+    assert lines[2] == "op" and lines[3] == "show d.xdut.xwells_rail.douter : id gd" and lines[11] == "ac dec 20 1 10"
+    deck.write_text("* deck\n.control\nac dec 20 1 10\n.endc\n")
+    with pytest.raises(wells.WellsError, match="holds 0 lines 'op', not one"):
+        wells.add_shows(deck, loop_junctions())
+
+
 # hand figure against ngspice
 
 def test_hand_leakage_matches_ngspice_at_125_c():

@@ -81,7 +81,7 @@ The specification is the locked set of files signoff/*.limits.toml, copied uncha
 | code0 to code3 | input | tune code, 0 V or vdd, from a register on the same vdd (the code pins follow the supply node in every bench) |
 | rail | output | regulated cell supply, for probing and for further cores |
 
-The input common mode must stay within -30 mV and +15 mV of vcm for gm_mid and gm_flatness to hold at tt, 27 C (*Design review*, section Findings after the first sign-off).
+The input common mode must stay within -30 mV and +15 mV of vcm for gm_mid and gm_flatness to hold at tt, 27 C (*Design review*, section Findings after the first sign-off). The window holds at 27 C; at -40 C both of its ends fail gm_flatness (16.3 % at +15 mV and 16.7 % at -30 mV, tt, mid code, against 8 %, from `signoff sim signoff/spoilt_gm.toml dc --corner tt --at cm_offset=0.015,-0.030 --at temp=-40`), so in the cold the input common mode must be held closer to vcm. At 125 C both ends hold.
 
 Every cell is drawn by a recipe in cells/ and has an xschem schematic in xschem/. doc/spoilt_source.md holds the hand analysis that chose r, doc/current_budget.md the current of each branch, and doc/design_review.rst the project's table of the design review.
 
@@ -112,7 +112,7 @@ The whole-block benches share their surroundings of spoilt_gm (bench/surrounding
 | cm | Gm and the common-mode output current with the input common mode at vcm and 30 mV above and below it, outputs at vcm |
 | noise, cm2f | input-referred noise from 1 Hz to 1 kHz, and the common-mode current at twice the signal frequency |
 | budget | current of each branch, from ammeters inserted into the extracted netlist by bench/budget.py, at an operating point found as in the loop bench |
-| wells | Gm at 125 C against 27 C at codes 0, 8 and 15 with the junction of every n-well to the substrate added to the extracted netlist by bench/wells.py, from the kit's ddnwpsub diode and each well's drawn area and perimeter (bench/wells_layout.py), since extraction draws no such junction |
+| wells, wells_supply, wells_loop | with the junction of every n-well to the substrate added to the extracted netlist by bench/wells.py, from the kit's ddnwpsub diode and each well's drawn area and perimeter (bench/wells_layout.py), since extraction draws no such junction: Gm at 125 C against 27 C at codes 0, 8 and 15 (`--run drift`), the current into vdd at mid code as the dc bench takes it (`--run supply`), and the rail loop's phase margin by the loop bench's probe (`--run loop`) |
 | code_step | Gm while the code register steps the code 7 to 8, 8 to 7, 0 to 15 and 15 to 0 (100 ns edges, vd at 10 mV); bench/code_step_post.py takes the settling time into 1 % and the peak against the settled Gm |
 | core_dc, dac_tune | gm_core and tune_dac on their own |
 | mirror | ratio error of mirror_11248 with its outputs swept from 0.5 V to 2.2 V at 1 nA a unit (library) |

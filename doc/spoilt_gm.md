@@ -23,7 +23,7 @@ spoilt_gm is a weak-inversion transconductor for slow-signal Gm-C filters in IHP
 
 ## Operating conditions
 
-The block is specified for a supply from 2.7 V to 3.6 V and from -40 C to 125 C. The input common mode must stay within -30 mV and +15 mV of vcm for gm_mid and gm_flatness to hold at tt, 27 C (*Design review*, section Findings after the first sign-off). The outputs must be held at vcm by the load. Every figure is taken with iref sunk by the PTAT model of the benches, 0.235 nA at 27 C in proportion to absolute temperature.
+The block is specified for a supply from 2.7 V to 3.6 V and from -40 C to 125 C. The input common mode must stay within -30 mV and +15 mV of vcm for gm_mid and gm_flatness to hold at tt, 27 C (*Design review*, section Findings after the first sign-off). The window holds at 27 C; at -40 C both of its ends fail gm_flatness (16.3 % at +15 mV and 16.7 % at -30 mV, tt, mid code, against 8 %, from `signoff sim signoff/spoilt_gm.toml dc --corner tt --at cm_offset=0.015,-0.030 --at temp=-40`), so in the cold the input common mode must be held closer to vcm. At 125 C both ends hold. The outputs must be held at vcm by the load. Every figure is taken with iref sunk by the PTAT model of the benches, 0.235 nA at 27 C in proportion to absolute temperature.
 
 | Corner | Process | vdd (V) | T (C) |
 |---|---|---|---|
@@ -44,7 +44,7 @@ Limits, worst figures and the place of the worst figure, as signoff's specificat
 | gm_mid | Gm at vd = 0, mid code 8, floating load (i(outp) - i(outn))/2 with both outputs at vcm | at least 40, at most 60 | 52.17 | 52.166 | nS | tt | 52.166 | 52.166 | met |
 | gm_flatness | largest abs(Gm(vd)/Gm(0) - 1) for abs(vd) up to 100 mV, mid code | at most 8 | 2.296 | 3.2928 | % | ff temp=-40 | 2.1702 | 3.2928 | met |
 | gm_flatness_codes | largest abs(Gm(vd)/Gm(0) - 1) for abs(vd) up to 100 mV, at the lowest and highest codes | at most 8 | 0.8181 to 5.129 | 5.1506 | % | fs code=0 temp=27 | 0.71138 | 5.1506 | met |
-| supply_current | current into vdd of the core, the regulator and the tune array at mid code, vd = 0 | at most 15 | 10.38 | 13.78 | nA | ff temp=125 | 8.0498 | 13.78 | met |
+| supply_current | current into vdd of the core, the regulator and the tune array at mid code, vd = 0. Taken on the extracted netlist, which has no n-well junction; supply_current_wells adds them. | at most 15 | 10.38 | 13.78 | nA | ff temp=125 | 8.0498 | 13.78 | met |
 | offset_sigma | input offset, the vd at which the floating-load current is zero, over 40 fixed-seed mismatch samples | at most 3 |  | 0.91398 | mV | tt, sigma of 40 samples | 0.91398 | 0.91398 | met |
 | offset_sigma_codes | input offset over 40 fixed-seed mismatch samples, at the lowest and highest codes | at most 3 |  | 0.91774 | mV | tt code=15, sigma of 40 samples | 0.90909 | 0.91774 | met |
 | gm_mid_spread | Gm at vd = 0, mid code 8, in every one of 40 fixed-seed mismatch samples | at least 40, at most 60 |  | 57.799 | nS | tt sample 27 | 47.802 | 57.799 | met |
@@ -55,7 +55,7 @@ Limits, worst figures and the place of the worst figure, as signoff's specificat
 | gm_line_codes | (largest Gm - least Gm) over vdd from 2.7 V to 3.6 V, as a share of Gm at 3.3 V, at the lowest and highest codes | at most 3 | 0.008009 to 0.01395 | 2.4193 | % | ff code=0 temp=125 | 0.0057558 | 2.4193 | met |
 | startup | time from the start of a 1 ms vdd ramp until rail stays within 1 % of its final value | at most 50 | 2.151 to 2.557 | 2.7554 | ms | ss code=0 temp=125 | 1.9884 | 2.7554 | met |
 | tune_ratio | largest Gm over least Gm across all 16 codes, each code operating | at least 15 | 29.42 | 25.508 |  | ff temp=125 | 25.508 | 29.458 | met (stretch) |
-| phase_margin | phase margin of the rail loop, from its loop gain measured by a probe, at the lowest, mid and highest codes | at least 45 | 69.8 to 79.87 | 68.191 | deg | ff code=0 temp=27 | 68.191 | 80.978 | met (stretch) |
+| phase_margin | phase margin of the rail loop, from its loop gain measured by a probe, at the lowest, mid and highest codes. Taken on the extracted netlist, which has no n-well junction; phase_margin_wells adds them. | at least 45 | 69.8 to 79.87 | 68.191 | deg | ff code=0 temp=27 | 68.191 | 80.978 | met (stretch) |
 | cell_area | layout area of the whole block | at most 15000 |  | 14836 | um2 | the bounding box of spoilt_gm | 14836 | 14836 | met (stretch) |
 | noise | input-referred noise integrated from 1 Hz to 1 kHz at mid code | at most 70 | 17.4 | 17.661 | uV | ss | 17.136 | 17.661 | met (stretch) |
 | cm2f | common-mode output current at twice the signal frequency over the differential fundamental, vd of 100 mV peak | no limit | 2.602 | 2.6023 | % | tt | 2.4342 | 2.7699 | measured (stretch) |
@@ -67,7 +67,7 @@ Limits, worst figures and the place of the worst figure, as signoff's specificat
 | line_step_down_codes | largest rail excursion after a vdd step from 3.6 V to 2.7 V in 10 us, at the lowest and highest codes | at most 100 |  |  | mV |  |  |  | not measured (stretch) |
 | supply_rejection | largest peak-to-peak change of Gm, as a share of Gm, with a 50 mV peak sine on vdd at 50 Hz and at 1 kHz (the code pins following vdd), mid code; 0.3 % is the DC line limit of 3 % per 0.9 V taken over 0.1 V | at most 0.3 |  |  | % |  |  |  | not measured (stretch) |
 | code_settle | longest time after a code change (7 to 8, 8 to 7, 0 to 15 and 15 to 0, edges of 100 ns, vd held at 10 mV) until Gm stays within 1 % of its final value | at most 2 | 1.742 | 1.8995 | ms | ss temp=125 | 1.5426 | 1.8995 | met (stretch) |
-| code_overshoot | largest abs(Gm) during a code change of code_settle over the greater of the two codes' settled Gm | at most 1.5 | 1.339 | 1.4099 |  | ff temp=27 | 1.1926 | 1.4099 | met (stretch) |
+| code_overshoot | largest abs(Gm) during a code change of code_settle over the greater of the two codes' settled Gm. Taken on the extracted netlist, which has no n-well junction; with the junctions added as the wells bench adds them, the change from 0 to 15 exceeds the limit of 1.5. | at most 1.5 | 1.339 | 1.4099 |  | ff temp=27 | 1.1926 | 1.4099 | met (stretch) |
 | core_gm | Gm of gm_core at vd = 0 with its rail set so that a replica core draws a fixed 4 nA, so Gm follows 1/T | no limit | 52.23 | 67.76 | nS | tt temp=-40 | 37.653 | 68.383 | measured (stretch) |
 | core_flatness | largest abs(Gm(vd)/Gm(0) - 1) of gm_core for abs(vd) up to 100 mV | at most 8 | 2.264 | 3.7457 | % | ff temp=-40 | 2.1808 | 3.7457 | met (stretch) |
 | core_current | current into the rail of gm_core at vd = 0 | no limit | 4 | 4 | nA | tt temp=-40 | 4 | 4 | measured (stretch) |
@@ -78,6 +78,8 @@ Limits, worst figures and the place of the worst figure, as signoff's specificat
 | dac_itune_mid | Itune at mid code 8, iref from the PTAT model | no limit | 1.999 | 1.5527 | nA | tt temp=-40 | 1.5521 | 2.6265 | measured (stretch) |
 | dac_itune_high | Itune at code 15, iref from the PTAT model | no limit | 3.644 | 2.8305 | nA | tt temp=-40 | 2.8299 | 4.7765 | measured (stretch) |
 | wells_leakage | junction leakage of every n-well to the substrate at 125 C, from the kit's diode models, which the supply_current row does not see | no limit |  | 7.2571 | nA | tt code=0 temp=125 | 7.2554 | 7.2587 | measured (stretch) |
+| supply_current_wells | current into vdd at mid code, vd = 0, with the junction of every n-well to the substrate added as the wells bench adds them | at most 15 | 10.38 | 21.032 | nA | ff temp=125 | 8.0505 | 21.032 | missed |
+| phase_margin_wells | phase margin of the rail loop by the loop bench's probe, with the junction of every n-well to the substrate added as the wells bench adds them | at least 45 |  |  | deg |  |  |  | not measured (stretch) |
 | noise_density | input-referred density of vd at 1 kHz, mid code | no limit | 496.9 | 429.88 | nV/rtHz | tt temp=-40 | 425.81 | 612.48 | measured (stretch) |
 | budget_core | current of the pass device, which feeds gm_core at mid code, vd = 0 | no limit | 3.992 | 3.1014 | nA | tt temp=-40 | 3.1008 | 5.244 | measured (stretch) |
 | budget_replica | current of the tune array at mid code, vd = 0: into the replica, and from the branches that are off into the dump | no limit | 3.645 | 2.8311 | nA | tt temp=-40 | 2.8303 | 4.8141 | measured (stretch) |
@@ -86,6 +88,8 @@ Limits, worst figures and the place of the worst figure, as signoff's specificat
 | budget_logic | current of the code inverters, the switch drivers and their low-swing supply at mid code, vd = 0 | no limit | 0.4011 | 0.3054 | nA | tt temp=-40 | 0.30328 | 0.57391 | measured (stretch) |
 | budget_dump | part of the tune array's current that the branches that are off send to vss through the dump at mid code, vd = 0 | no limit | 1.645 | 1.278 | nA | tt temp=-40 | 1.2777 | 2.1606 | measured (stretch) |
 | gm_shape_points | Gm at vd = 75 mV from vd held at 73 mV and 77 mV, less Gm there from the ramp's 9 mV window, as a share of Gm(0) | no limit | -0.02967 to 0.05574 | 0.055744 | % | tt code=0 points=1 | -0.029671 | 0.055744 | measured (stretch) |
+
+The row line_step_down is not measured yet; it stands on signoff/pending. The row line_step_down_codes is not measured yet; it stands on signoff/pending. The row supply_rejection is not measured yet; it stands on signoff/pending. The row supply_current_wells is not met: its worst figure is 21.032 nA at ff temp=125, against at most 15. It stands on signoff/pending. The row phase_margin_wells is not measured yet; it stands on signoff/pending.
 
 ## Gm against vd
 
@@ -142,7 +146,7 @@ The largest error is 1.21 % at code 15, -40 C. The supply current is reported an
 
 ## Runs
 
-The page was made at commit 37b8e676dc52 (2026-12-24), with uncommitted changes, from the runs then in build/.
+The page was made at commit a1b17f4eaba2 (2026-12-24), with uncommitted changes, from the runs then in build/.
 
 | Figures | Run |
 |---|---|
