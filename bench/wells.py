@@ -42,15 +42,18 @@ SUPPLY_FIGURES = ("idd_na",)
 JUNCTION = "ddnwpsub"
 JUNCTION_MODELS = ("dsub_mod", "dsubedge0_mod")
 
-DECK_TEMPLATE = """* gm against 27 C with the junction of every n-well to the substrate
-.include "$header"
+# the includes of every run's deck
+DECK_HEAD = """.include "$header"
 .include "$netlist"
 .include "$root/bench/code_register.spice"
 .include "$root/bench/ptat.spice"
 .include "$root/bench/surroundings.spice"
 .include "$root/bench/options.spice"
 .param code=$code
+"""
 
+DECK_TEMPLATE = """* gm against 27 C with the junction of every n-well to the substrate
+""" + DECK_HEAD + """
 vsupply vdd 0 PWL(0 0 1m {vdd})
 vd vd 0 PWL(0 0 10m 0 10.1m 2m 14m 2m 14.1m -2m 18m -2m)
 
@@ -86,14 +89,7 @@ echo gm_drift_pct = $$&gm_drift_pct
 # the current into vdd at the corner's temperature, taken as the dc bench
 # takes it: vd = 0, 9 ms after the end of a 1 ms ramp of vdd
 SUPPLY_TEMPLATE = """* current into vdd with the junction of every n-well to the substrate
-.include "$header"
-.include "$netlist"
-.include "$root/bench/code_register.spice"
-.include "$root/bench/ptat.spice"
-.include "$root/bench/surroundings.spice"
-.include "$root/bench/options.spice"
-.param code=$code
-
+""" + DECK_HEAD + """
 vsupply vdd 0 PWL(0 0 1m {vdd})
 vd vd 0 0
 
