@@ -825,7 +825,7 @@ codes 0, 8 and 15 as the temp bench does. ddnwpsub is the junction of an
 isolation box's n-well and n-buried region to the substrate, the only
 junction of the kit's diodes.lib between a lightly doped n region and the
 substrate, fitted from -40 C to 125 C in reverse. Its leakage from the
-model's area and edge terms, worked by hand in tests/test_wells.py, agrees
+model's area and edge terms, as the closed-form law of bench/wells.py (hand_leakage) gives it, agrees
 with ngspice within 2 % for the replica's well at 125 C (about 1.15 nA at
 1 V). The bench's table lists each well with its net:
 
