@@ -859,7 +859,15 @@ the supply_current and phase_margin rows do not see them. The same bench
 adds them for two more rows: ``--run supply`` takes the current into vdd at
 mid code as the dc bench does (supply_current_wells, binding), and ``--run
 loop`` the rail loop's phase margin by the loop bench's probe
-(phase_margin_wells, stretch). Both rows stand on signoff/pending.
+(phase_margin_wells, stretch). Both rows stand on signoff/pending. The
+loop run reads, at its operating point, the current and conductance of each
+diode of every junction, and stops where a conductance exceeds four times
+the diode's current over kT/q: at 39 of the row's 45 points (every point at
+-40 C and 27 C, and codes 8 and 15 at 125 C but sf, code 8) ngspice's
+operating point, solved from the power-up's .nodeset, leaves doutcapcorner
+or doutcaparea with 0.07 uS to 0.17 mS at a current of picoamps, which its
+own card can't give and which would set the rail's load. The power-up
+transient shows no such current.
 
 A run of the wells bench on an intermediate layout with only the replica's
 well moved to rail (not kept) still lost Gm at code 0, 125 C. That run did
