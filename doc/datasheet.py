@@ -139,6 +139,9 @@ ROW_NOTES = {
     "phase_margin": "Taken on the extracted netlist, which has no n-well junction; phase_margin_wells adds them.",
     "code_overshoot": "Taken on the extracted netlist, which has no n-well junction; with the junctions added as the "
                       "wells bench adds them, the change from 0 to 15 exceeds the limit of 1.5.",
+    "phase_margin_wells": "The run stops where ngspice's operating point leaves a diode of a junction with a "
+                          "conductance that its current can't give (*Design review*, section n-well junctions); "
+                          "signoff/pending gives the figures of the other points.",
 }
 
 
@@ -156,7 +159,8 @@ def unmet_sentences(spec_rows):
             sentences.append(f"The {kind} {name} is not met: its worst figure is {worst} {unit} at {where}, "
                              f"against {limit}. It stands on signoff/pending.")
         elif status.startswith("not measured"):
-            sentences.append(f"The row {name} is not measured yet; it stands on signoff/pending.")
+            sentences.append(f"The row {name} has no figure at some or all of its points; it stands on "
+                             "signoff/pending.")
         elif not status.startswith(("met", "measured")):
             raise DatasheetError(f"row {name} has the status '{status}', which the page can't put in words")
     return sentences

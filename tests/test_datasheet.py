@@ -101,7 +101,7 @@ ROW = ["supply_current_wells", "current into vdd", "at most 15", "", "21.03", "n
     ("missed", "The row supply_current_wells is not met: its worst figure is 21.03 nA at ff temp=125, against "
                "at most 15. It stands on signoff/pending."),
     ("missed (stretch)", "The stretch row supply_current_wells is not met"),
-    ("not measured (stretch)", "The row supply_current_wells is not measured yet"),
+    ("not measured (stretch)", "The row supply_current_wells has no figure at some or all of its points"),
 ], ids=["met", "measured", "missed", "missed stretch", "not measured"])
 def test_unmet_rows_are_put_in_words(status, sentence):
     found = datasheet.unmet_sentences([ROW + [status]])

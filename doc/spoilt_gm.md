@@ -146,7 +146,7 @@ The largest error is 1.21 % at code 15, -40 C. The supply current is reported an
 
 ## Runs
 
-The page was made at commit a1b17f4eaba2 (2026-12-24), with uncommitted changes, from the runs then in build/.
+The page was made at commit 9e286d3edd62 (2026-12-24), from the runs then in build/.
 
 | Figures | Run |
 |---|---|
