@@ -13,7 +13,7 @@ make test    # the project's own tests
 
 `make` ends with the verdicts of `signoff run signoff/spoilt_gm.toml`, of `signoff run signoff/library.toml` and of `signoff run signoff/sample_hold.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every open item of the design, and `SIGNOFF FAIL` stops the build.
 
-Nearly all the time of a clean `make` goes into the benches of signoff run. In the last CI run, `.ci/run` (a clean `make`, then `make test`) took 8 min 53 s on 8 cores. On one core (`taskset -c 7 make` with build/ empty), the steps before signoff took 7 s, DRC, extraction and LVS ended 45 s later, and the benches had not finished after 33 min, when the run was stopped inside the first bench (dc), so a clean build on one core takes well over half an hour.
+Nearly all the time of a clean `make` goes into the benches of signoff run. A clean `make` of commit 51848b3 took 45 min 14 s on 8 cores and 324 CPU-minutes (`time make`, user time), over the 200 CPU-minutes that the whole of `.ci/run` may take: signoff/spoilt_gm.toml's benches ran for about 317 minutes in all, the dc bench 103 (183 runs, 120 of them mismatch samples), line 62, tune 31, wells_loop 30 and loop 26 (from the times of each run's files). Cutting that cost is open work; no bench has been shortened yet.
 
 | Target | Builds or runs |
 |---|---|
