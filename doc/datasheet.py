@@ -312,6 +312,7 @@ def plot_gm_code(path, curves):
 def page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, records, unit27):
     commit, date, dirty = stamp
     worst = track.largest_error([dict(record, code=code, temp=temp) for (code, temp), record in records.items()])
+    unmet = unmet_sentences(spec_rows)
     lines = [
         "# spoilt_gm",
         "",
@@ -358,7 +359,7 @@ def page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, recor
         "|---|---|---|---|---|---|---|---|---|---|",
         *["| " + " | ".join(row) + " |" for row in spec_rows],
         "",
-        *([" ".join(unmet_sentences(spec_rows)), ""] if unmet_sentences(spec_rows) else []),
+        *([" ".join(unmet), ""] if unmet else []),
         "## Gm against vd",
         "",
         f"Gm of the extracted block (solid) and of the behavioural model (dashed) at tt, from the secant of the "

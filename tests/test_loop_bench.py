@@ -336,7 +336,9 @@ def test_power_up_deck_ramps_vdd_and_drops_the_nodeset():
     text = start.read_text()
     assert "vsupply vdd 0 PWL(0 0 1m {vdd})" in text and "vsupply vdd 0 {vdd}\n" not in text
     assert loop.NODESET not in text
-    assert "tran 20u 10m 9.98m 20u" in text and "write power_up.raw" in text
+    assert "tran 20u 10m 9.98m 20u\n" in text and "write power_up.raw" in text
+    with_uic = loop.write_power_up_deck(bistable_deck(folder), uic=True).read_text()
+    assert "tran 20u 10m 9.98m 20u uic\n" in with_uic and with_uic.replace(" uic", "") == text
 
 
 @pytest.mark.parametrize("old, message", [
