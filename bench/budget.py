@@ -4,9 +4,11 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
+from loop import read_operating_point as loop_read_operating_point
 from loop import simulate as loop_simulate
-from loop import (BENCH_NETS, bench_main, MID_CODE, MOS_MODELS, NGSPICE_ERROR, LoopError, cell_block, find_pass_units,
-                  power_up, power_up_include, read_element, read_raw_file, read_statements, subckt_ports, tune_code, words)
+from loop import (BENCH_NETS, bench_main, MID_CODE, MOS_MODELS, NGSPICE_ERROR, LoopError, cell_block,
+                  check_operating_point, find_pass_units, power_up, power_up_include, read_element, read_statements,
+                  subckt_ports, tune_code, words)
 
 TEMPLATE = Path(__file__).resolve().parent / "budget_bench.spice"
 
@@ -330,17 +332,7 @@ def simulate(deck):
 
 
 def read_operating_point(path):
-    raw = read_raw_file(path, BudgetError)
-    count, points, values = raw.count, raw.points, raw.values
-    names = [name.lower() for name in raw.names]
-    if raw.plotname != "Operating Point" or raw.flags != "real" or points != 1:
-        raise BudgetError(f"{path.name} holds no operating point")
-    if len(values) != count + 1 or len(names) != count:
-        raise BudgetError(f"{path.name} holds {len(values)} words, not one point of {count} vectors")
-    try:
-        return dict(zip(names, map(float, values[1:])))
-    except ValueError:
-        raise BudgetError(f"{path.name} holds a value that is not a number") from None
+    return loop_read_operating_point(path, BudgetError)
 
 
 # figures
@@ -391,6 +383,7 @@ def run_bench(netlist, header, folder, root, cell, code=MID_CODE):
     deck = write_deck(folder, cell, text, ports, header, root, code)
     power_up(deck)
     simulate(deck)
+    check_operating_point(folder, RUN, BudgetError)
     figures, rows = budget_figures(read_operating_point(Path(folder) / RUN), meters, tail_meters)
     write_device_table(folder, rows)
     check_total(figures)

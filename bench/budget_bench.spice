@@ -24,9 +24,8 @@ voutn outn out_hold 0
 * devices' inner nodes, which no .nodeset reaches, take more than the
 * default 100 iterations to follow; with fewer the solver fell back on gmin
 * stepping and landed on a state that draws 2.3 uA (ff, code 15, -40 C).
-* gminsteps, srcsteps: so that the operating point is the power-up's state
-* or no operating point at all. method: the power-up run, as in the
-* whole-block benches
+* gminsteps, srcsteps: no stepping, which can land on another state.
+* method: the power-up run, as in the whole-block benches
 .options abstol=1e-15 reltol=1e-6 gmin=1e-15 rshunt=1e15 itl1=1000 itl2=1000 gminsteps=0 srcsteps=0 method=gear
 
 .control

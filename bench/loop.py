@@ -43,6 +43,11 @@ POWER_UP_DECK = "power_up.spice"
 POWER_UP_RUN = "power_up.raw"
 POWER_UP_LOG = "power_up.log"
 NODESET = "power_up_nodeset.spice"
+# the operating point that the analyses start from is written here, and must
+# be the power-up's state: each net of the bench deck within
+# STATE_TOLERANCE_V of its voltage at the end of the power-up
+OP_RUN = "loop_op.raw"
+STATE_TOLERANCE_V = 10e-3
 SUPPLY_LINE = "vsupply vdd 0 {vdd}"
 RAMP_LINE = "vsupply vdd 0 PWL(0 0 1m {vdd})"
 POWER_UP_CONTROL = """.control
@@ -372,6 +377,105 @@ def power_up(deck, uic=False):
     return write_nodeset(deck.parent, read_final_voltages(deck.parent / POWER_UP_RUN))
 
 
+# every vector of an operating point raw file, by its name in lower case
+def read_operating_point(path, error=None):
+    error = error or LoopError
+    path = Path(path)
+    raw = read_raw_file(path, error)
+    count, points, values = raw.count, raw.points, raw.values
+    names = [name.lower() for name in raw.names]
+    if raw.plotname != "Operating Point" or raw.flags != "real" or points != 1:
+        raise error(f"{path.name} holds no operating point")
+    if len(values) != count + 1 or len(names) != count:
+        raise error(f"{path.name} holds {len(values)} words, not one point of {count} vectors")
+    try:
+        return dict(zip(names, map(float, values[1:])))
+    except ValueError:
+        raise error(f"{path.name} holds a value that is not a number") from None
+
+
+def read_nodeset(path, error=None):
+    error = error or LoopError
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path.name} is missing: the power-up run left no node voltages")
+    voltages = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = re.fullmatch(r"\.nodeset v\((\S+)\)=(\S+)", line.strip())
+        try:
+            voltages[found.group(1).lower()] = float(found.group(2))
+        except (AttributeError, ValueError):
+            raise error(f"{path.name}: line {number} is not a .nodeset of one node: {line.strip()}") from None
+    if not voltages:
+        raise error(f"{path.name} holds no node voltage")
+    return voltages
+
+
+# the state found must be the one the power-up ended in, rather than another
+# state of the block (which differs by hundreds of mV). It compares the nets of the bench deck, the block's
+# ports among them: a net inside the block can float, as dump does at code
+# 15 with every branch steered to cas, and take longer than the power-up to
+# settle
+def state_difference(values, nodeset, needed=("rail",), error=None):
+    error = error or LoopError
+    found = {}
+    for name, value in values.items():
+        plain = re.sub(r"^v\((.*)\)$", r"\1", name)
+        if plain != name or "(" not in name:
+            found[plain] = value
+    missing = [name for name in needed if name not in found or name not in nodeset]
+    if missing:
+        raise error(f"the operating point and the power-up's end share no node {missing[0]}")
+    shared = [name for name in nodeset if name in found and "." not in name]
+    difference, name = max((abs(found[name] - nodeset[name]), name) for name in shared)
+    return difference, name, found[name], nodeset[name], len(shared)
+
+
+def check_power_up_state(values, nodeset, needed=("rail",), tolerance=STATE_TOLERANCE_V, error=None):
+    error = error or LoopError
+    difference, name, value, end, _ = state_difference(values, nodeset, needed, error)
+    if difference > tolerance:
+        raise error(f"the operating point is not the power-up's state: {name} at {value:.6g} V against "
+                    f"{end:.6g} V at the end of the power-up (tolerance {tolerance * 1e3:g} mV)")
+    return difference, name
+
+
+# ngspice's pseudo-transient fallback (optran), which it takes where the
+# first iteration from the .nodeset fails, runs 10 us in steps of 100 ns:
+# not enough to settle the block, and its last step's companion conductance
+# of every junction capacitance stays in the state that the ac analysis
+# reads. The loop gain is taken only about an operating point that the
+# iteration itself reached
+FALLBACK = "Transient op started"
+
+
+def check_direct_solve(log, error=None):
+    error = error or LoopError
+    log = Path(log)
+    if not log.is_file():
+        raise error(f"{log.name} is missing")
+    if FALLBACK in log.read_text(errors="replace"):
+        raise error(f"the operating point was reached only by ngspice's pseudo-transient fallback ({log.name}), "
+                    "about which the loop gain can't be taken")
+
+
+# the run folder keeps the largest difference in STATE_NOTE, also where the
+# check passes
+STATE_NOTE = "op_state.txt"
+
+
+def check_operating_point(folder, run=OP_RUN, error=None):
+    folder = Path(folder)
+    (folder / STATE_NOTE).unlink(missing_ok=True)
+    values, nodeset = read_operating_point(folder / run, error), read_nodeset(folder / NODESET, error)
+    difference, name, _, _, count = state_difference(values, nodeset, error=error)
+    (folder / STATE_NOTE).write_text(f"largest difference from the power-up's end: {name} {difference * 1e3:.4g} mV "
+                                     f"over {count} nodes\n")
+    return check_power_up_state(values, nodeset, error=error)
+
+
 def power_up_include(folder):
     return f'.include "{(Path(folder) / NODESET).resolve()}"'
 
@@ -389,13 +493,13 @@ def write_deck(folder, cell, split, header, root, code):
         header=Path(header).resolve(), netlist=netlist.resolve(), root=Path(root).resolve(), code=code,
         instance=bench_instance(cell, split), amp=AMP_NET, gate=GATE_NET, points=POINTS_PER_DECADE,
         start=f"{START_HZ:g}", stop=f"{STOP_HZ:g}", voltage_run=VOLTAGE_RUN, current_run=CURRENT_RUN,
-        power_up=power_up_include(folder)))
+        op_run=OP_RUN, power_up=power_up_include(folder)))
     return deck
 
 
 # simulation
 
-def simulate(deck, outputs=(VOLTAGE_RUN, CURRENT_RUN), log_name="loop.log"):
+def simulate(deck, outputs=(OP_RUN, VOLTAGE_RUN, CURRENT_RUN), log_name="loop.log"):
     folder = deck.parent
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
@@ -507,6 +611,8 @@ def run_bench(netlist, header, folder, root, cell, code=MID_CODE):
     deck = write_deck(folder, cell, split, header, root, code)
     power_up(deck)
     simulate(deck)
+    check_direct_solve(Path(folder) / "loop.log")
+    check_operating_point(folder)
     return loop_figures(*read_runs(folder))
 
 

@@ -9,8 +9,9 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from loop import (BENCH_NETS, LoopError, bench_main, cell_block, keyword, loop_figures, power_up, read_element,
-                  read_runs, read_statements, simulate, split_pass_gate, subckt_ports, words)
+from loop import (BENCH_NETS, NODESET, LoopError, bench_main, cell_block, check_direct_solve, check_operating_point,
+                  keyword, loop_figures, power_up, read_element, read_nodeset, read_runs, read_statements, simulate,
+                  split_pass_gate, subckt_ports, words)
 from loop import write_deck as write_loop_deck
 
 LAYOUT_HELPER = Path(__file__).resolve().parent / "wells_layout.py"
@@ -130,6 +131,7 @@ class Junction:
     vector: str
     figure: str
     instance: str = ""
+    node: str = ""
 
 
 # schematic hierarchy
@@ -289,7 +291,7 @@ def insert_junctions(text, cell, wells):
         lines.append(f"{meter} {well.net} {node} 0")
         instance = fresh(f"xwells_{plain(well.net)}", used)
         lines.append(f"{instance} {node} {SUBSTRATE} {JUNCTION} ab={well.area_um2:.9g}p pb={well.perimeter_um:.9g}u")
-        junctions.append(Junction(well, meter, f"i(v.xdut.{meter})", f"leak_{plain(well.net)}_na", instance))
+        junctions.append(Junction(well, meter, f"i(v.xdut.{meter})", f"leak_{plain(well.net)}_na", instance, node))
     figures = [junction.figure for junction in junctions]
     if len(set(figures)) != len(figures):
         raise WellsError(f"two well nets give the same figure name: {', '.join(figures)}")
@@ -441,42 +443,64 @@ def hand_leakage(cards, area_um2, perimeter_um, temp_c):
             + edge["jsw"] * perimeter_um * temperature_factor(edge, edge.get("ns", 1.0), temp_c))
 
 
-# operating point of the loop run
+# junctions of the loop run
 #
 # the loop gain is taken about an operating point that ngspice solves from
-# the power-up's .nodeset. With ddnwpsub added, that solve can end with a
-# diode of the junction in a state its own voltage does not give: at tt,
-# code 8, 27 C the capacitance diode doutcaparea, 1.02 V in reverse,
-# carried 0.26 nA forward with 4.8 uS, and at -40 C, code 0, 0.68 pA with
-# 0.17 mS, against 5 fS for the same diode alone at that voltage; the power-up
-# run, a transient, shows no such current. A diode in reverse or forward
-# gives at most its current over its emission voltage, and breakdown with
-# the cards' least nbv of 0.5 twice that, so the run stops where a diode's
+# the power-up's .nodeset, which does not reach the devices' inner nodes.
+# With ddnwpsub in the block the first iteration failed at 39 of 45 points,
+# and ngspice's pseudo-transient fallback then left the last step's
+# companion conductance of each capacitance diode in the state that the ac
+# analysis reads (doutcaparea of rail with 4.8 uS at 0.26 nA, tt, code 8,
+# 27 C, against 5 fS for the diode alone). So the loop run takes each
+# junction's current, conductance and capacitance from an operating point of
+# ddnwpsub alone at its voltage at the end of the power-up, and puts them in
+# the loop deck in the junction's place. A diode in reverse or forward gives
+# at most its current over its emission voltage, and breakdown with the
+# cards' least nbv of 0.5 twice that, so the run stops where a diode's
 # conductance exceeds four times its current over kT/q, plus 1 pS
 JUNCTION_DIODES = ("douter", "douteredge0", "doutcapcorner", "doutcaparea")
-SHOWN = re.compile(r"^\s*(id|gd)\s+(\S+)\s*$")
+SHOWN = re.compile(r"^\s*(id|gd|cd)\s+(\S+)\s*$")
 TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
 CONDUCTANCE_MARGIN = 4.0
 CONDUCTANCE_FLOOR = 1e-12
+JUNCTION_DECK = "junctions.spice"
+JUNCTION_LOG = "junctions.log"
+JUNCTION_CONTROL = """
+* the default gmin of 1 pS would outweigh every diode in reverse
+.options gmin=1e-15 abstol=1e-18 reltol=1e-6
+.control
+set num_threads=1
+op
+{shows}
+.endc
+.end
+"""
 
 
 def show_lines(junctions):
-    return [f"show d.xdut.{junction.instance}.{diode} : id gd" for junction in junctions
-            for diode in JUNCTION_DIODES]
+    return [f"show d.{junction.instance}.{diode} : id gd cd" for junction in junctions for diode in JUNCTION_DIODES]
 
 
-def add_shows(deck, junctions):
-    deck = Path(deck)
-    text = deck.read_text()
-    if text.count("\nop\n") != 1:
-        raise WellsError(f"{deck.name} holds {text.count(chr(10) + 'op' + chr(10))} lines 'op', not one")
-    deck.write_text(text.replace("\nop\n", "\nop\n" + "\n".join(show_lines(junctions)) + "\n", 1))
+def write_junction_deck(folder, header, junctions, voltages):
+    lines = ["* each n-well junction alone at its voltage at the end of the power-up",
+             f'.include "{Path(header).resolve()}"']
+    for junction in junctions:
+        name = f"xdut.{junction.node}"
+        if name not in voltages:
+            raise WellsError(f"the power-up gives no voltage of {name}, the well of the junction on "
+                             f"{junction.well.net}")
+        lines += [f"v{junction.instance} {junction.node} 0 {voltages[name]:.9g}",
+                  f"{junction.instance} {junction.node} 0 {JUNCTION} ab={junction.well.area_um2:.9g}p "
+                  f"pb={junction.well.perimeter_um:.9g}u"]
+    deck = Path(folder) / JUNCTION_DECK
+    deck.write_text("\n".join(lines) + JUNCTION_CONTROL.format(shows="\n".join(show_lines(junctions))))
+    return deck
 
 
 def read_shows(log, junctions):
     text = Path(log).read_text(errors="replace")
     temperatures = TEMPERATURE_LINE.findall(text)
-    pairs = []
+    tables = []
     current = {}
     for line in text.splitlines():
         match = SHOWN.match(line)
@@ -489,28 +513,68 @@ def read_shows(log, junctions):
             current[name] = float(value)
         except ValueError:
             raise WellsError(f"{Path(log).name}: {name} = {value}, not a number") from None
-        if len(current) == 2:
-            pairs.append((current["id"], current["gd"]))
+        if len(current) == 3:
+            tables.append((current["id"], current["gd"], current["cd"]))
             current = {}
     expected = [(junction, diode) for junction in junctions for diode in JUNCTION_DIODES]
-    if current or len(pairs) != len(expected):
-        raise WellsError(f"{Path(log).name} shows {len(pairs)} junction diodes, not {len(expected)}")
+    if current or len(tables) != len(expected):
+        raise WellsError(f"{Path(log).name} shows {len(tables)} junction diodes, not {len(expected)}")
     if not temperatures:
         raise WellsError(f"{Path(log).name} names no temperature of its analysis")
-    return float(temperatures[0]), [(junction, diode, current, conductance)
-                                     for (junction, diode), (current, conductance) in zip(expected, pairs)]
+    return float(temperatures[0]), [(junction, diode, *table) for (junction, diode), table in zip(expected, tables)]
 
 
 def check_junction_state(temp_c, shown):
     thermal = BOLTZMANN_OVER_CHARGE * (temp_c + KELVIN)
-    for junction, diode, current, conductance in shown:
-        if not (math.isfinite(current) and math.isfinite(conductance)):
+    for junction, diode, current, conductance, capacitance in shown:
+        if not all(math.isfinite(value) for value in (current, conductance, capacitance)):
             raise WellsError(f"{diode} of the junction on {junction.well.net} has no operating point")
         if conductance > CONDUCTANCE_MARGIN * abs(current) / thermal + CONDUCTANCE_FLOOR:
-            raise WellsError(f"at the loop run's operating point ({temp_c:g} C) {diode} of the junction on "
-                             f"{junction.well.net} carries {current:.3g} A with {conductance:.3g} S, a conductance "
-                             "that no junction gives at that current, so the kit's ddnwpsub has no consistent "
-                             "operating point here and the loop gain can't be taken")
+            raise WellsError(f"at its voltage at the end of the power-up ({temp_c:g} C) {diode} of the junction "
+                             f"on {junction.well.net} carries {current:.3g} A with {conductance:.3g} S, a "
+                             "conductance that no junction gives at that current, so the kit's ddnwpsub has no "
+                             "consistent operating point here and the loop gain can't be taken")
+
+
+# a current source, a resistor and a capacitor from the well to the
+# substrate, which carry the junction's own current at its voltage. The
+# diodes run from the substrate to the well, so their current in reverse is
+# negative
+def small_signal_lines(junction, shown, voltage):
+    rows = [row for row in shown if row[0].instance == junction.instance]
+    current = -sum(row[2] for row in rows)
+    conductance = sum(row[3] for row in rows)
+    capacitance = sum(row[4] for row in rows)
+    if conductance <= 0 or capacitance <= 0:
+        raise WellsError(f"the junction on {junction.well.net} shows {conductance:.3g} S and {capacitance:.3g} F")
+    name, node = junction.instance, junction.node
+    return [f"i{name} {node} {SUBSTRATE} dc {current - voltage * conductance:.9g}",
+            f"r{name} {node} {SUBSTRATE} {1 / conductance:.9g}",
+            f"c{name} {node} {SUBSTRATE} {capacitance:.9g}"]
+
+
+def linearise_junctions(cells, junctions, shown, voltages):
+    cells = Path(cells)
+    lines = cells.read_text().splitlines()
+    for junction in junctions:
+        found = [index for index, line in enumerate(lines) if line.split()[:1] == [junction.instance]]
+        if len(found) != 1:
+            raise WellsError(f"{cells.name} holds {len(found)} lines of {junction.instance}, not one")
+        index = found[0]
+        lines[index:index + 1] = [f"* {junction.instance}: {JUNCTION} at the power-up's end, small-signal"] + \
+            small_signal_lines(junction, shown, voltages[f"xdut.{junction.node}"])
+    cells.write_text("\n".join(lines) + "\n")
+
+
+def loop_junctions(folder, header, junctions):
+    folder = Path(folder)
+    voltages = read_nodeset(folder / NODESET, WellsError)
+    deck = write_junction_deck(folder, header, junctions, voltages)
+    simulate(deck, outputs=(), log_name=JUNCTION_LOG)
+    temp_c, shown = read_shows(folder / JUNCTION_LOG, junctions)
+    check_junction_state(temp_c, shown)
+    linearise_junctions(folder / "loop_cells.spice", junctions, shown, voltages)
+    return shown
 
 
 # bench
@@ -550,10 +614,11 @@ def run_bench(netlist, header, folder, root, cell, code, gds=None, schematic=Non
     folder = Path(folder)
     if run == "loop":
         deck = write_loop_deck(folder, cell, split_pass_gate(modified, cell), header, root, code)
-        add_shows(deck, junctions)
         power_up(deck, uic=True)
+        loop_junctions(folder, header, junctions)
         simulate(deck)
-        check_junction_state(*read_shows(folder / "loop.log", junctions))
+        check_direct_solve(folder / "loop.log", WellsError)
+        check_operating_point(folder, error=WellsError)
         return loop_figures(*read_runs(folder))
     template, names = (SUPPLY_TEMPLATE, SUPPLY_FIGURES) if run == "supply" else (DECK_TEMPLATE, DRIFT_FIGURES)
     deck = write_deck(folder, modified, header, root, code, junctions, template)

@@ -132,6 +132,29 @@ def read_row_names(config):
     return names
 
 
+# the titles of the records of the attempts after which a row stands as out
+# of reach, by row name, from the project's own configuration (out_of_reach
+# of a [[spec]] row: at least three files)
+def read_out_of_reach(config):
+    records = {}
+    for spec in read_toml(config, "signoff configuration").get("spec", []):
+        paths = spec.get("out_of_reach")
+        if paths is None:
+            continue
+        if not isinstance(paths, list) or len(set(paths)) < 3 or not all(isinstance(path, str) for path in paths):
+            raise DatasheetError(f"{shown(config)}: out_of_reach of {spec.get('name')} names no three records")
+        titles = []
+        for path in paths:
+            if not (ROOT / path).is_file():
+                raise DatasheetError(f"{shown(config)}: the record {path} of {spec.get('name')} is missing")
+            first = read_text(ROOT / path, "attempt record").splitlines()[:1]
+            if not first or not first[0].startswith("# "):
+                raise DatasheetError(f"{path} begins with no title")
+            titles.append(first[0][2:].strip())
+        records[spec.get("name")] = titles
+    return records
+
+
 # words that the row's about text in the locked file can't carry: the
 # conditions under which a figure holds, added to the row's description
 ROW_NOTES = {
@@ -139,9 +162,9 @@ ROW_NOTES = {
     "phase_margin": "Taken on the extracted netlist, which has no n-well junction; phase_margin_wells adds them.",
     "code_overshoot": "Taken on the extracted netlist, which has no n-well junction; with the junctions added as the "
                       "wells bench adds them, the change from 0 to 15 exceeds the limit of 1.5.",
-    "phase_margin_wells": "The run stops where ngspice's operating point leaves a diode of a junction with a "
-                          "conductance that its current can't give (*Design review*, section n-well junctions); "
-                          "signoff/pending gives the figures of the other points.",
+    "phase_margin_wells": "Each junction enters the loop deck as the current, conductance and capacitance of the "
+                          "kit's ddnwpsub at its voltage after the power-up (*Design review*, section n-well "
+                          "junctions).",
 }
 
 
@@ -151,13 +174,19 @@ def described(name, about):
 
 
 # a sentence for each row that is not met, from its status
-def unmet_sentences(spec_rows):
+def unmet_sentences(spec_rows, out_of_reach=None):
+    out_of_reach = out_of_reach or {}
     sentences = []
     for name, _, limit, _, worst, unit, where, _, _, status in spec_rows:
         if status.startswith("missed"):
             kind = "stretch row" if "stretch" in status else "row"
-            sentences.append(f"The {kind} {name} is not met: its worst figure is {worst} {unit} at {where}, "
-                             f"against {limit}. It stands on signoff/pending.")
+            sentence = f"The {kind} {name} is not met: its worst figure is {worst} {unit} at {where}, against {limit}."
+            if name in out_of_reach:
+                titles = ", ".join(f"*{title}*" for title in out_of_reach[name])
+                sentence += (" The analysis and three recorded attempts, none of which kept every other row, "
+                             f"leave it out of reach of the present structure ({titles}), so this is its best "
+                             "figure.")
+            sentences.append(f"{sentence} It stands on signoff/pending.")
         elif status.startswith("not measured"):
             sentences.append(f"The row {name} has no figure at some or all of its points; it stands on "
                              "signoff/pending.")
@@ -309,10 +338,10 @@ def plot_gm_code(path, curves):
 
 # page
 
-def page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, records, unit27):
+def page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, records, unit27, out_of_reach=None):
     commit, date, dirty = stamp
     worst = track.largest_error([dict(record, code=code, temp=temp) for (code, temp), record in records.items()])
-    unmet = unmet_sentences(spec_rows)
+    unmet = unmet_sentences(spec_rows, out_of_reach)
     lines = [
         "# spoilt_gm",
         "",
@@ -455,7 +484,8 @@ def generate(spec, track_folder, out, stamp):
         unit27 = fit.unit_current_at_27()
     except fit.FitError as error:
         raise DatasheetError(str(error)) from None
-    text = page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, records, unit27)
+    text = page(stamp, pins, common_mode, corners, temperatures, spec_rows, tune, records, unit27,
+                read_out_of_reach(CONFIG))
     out.mkdir(parents=True, exist_ok=True)
     plot_gm_vd(out / VD_PLOT, points)
     plot_gm_code(out / CODE_PLOT, tune)

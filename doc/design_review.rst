@@ -809,9 +809,9 @@ signoff/spoilt_gm.toml``) on the present layout, unless another run is named.
      - Before: settling 4.12 ms to 5.61 ms and overshoot 8.46 to 18.6, both worst at ff, -40 C. After: code_settle at most 1.90 ms (ss, 125 C), code_overshoot at most 1.41 (ff, 27 C); line_step_codes at most 38.5 mV (was up to 145 mV at code 15); phase_margin at least 68.2 deg. code_overshoot is taken without the n-well junctions: with them added as the wells bench adds them, the change from 0 to 15 peaks at 1.60 at tt, 27 C (1.34 without), over the limit of 1.5.
    * - wells
      - The n-wells' junctions leak 7.26 nA at 125 C.
-     - None yet.
+     - None: out of reach of the structure after three recorded attempts each.
      - supply_current_wells, phase_margin_wells.
-     - 21.03 nA at ff, 125 C, against 15 nA; 29.4 deg at tt, code 0, 125 C.
+     - 21.03 nA at ff, 125 C, against 15 nA; 28.8 deg at ff, code 0, 125 C.
 
 n-well junctions
 ~~~~~~~~~~~~~~~~
@@ -859,15 +859,26 @@ the supply_current and phase_margin rows do not see them. The same bench
 adds them for two more rows: ``--run supply`` takes the current into vdd at
 mid code as the dc bench does (supply_current_wells, binding), and ``--run
 loop`` the rail loop's phase margin by the loop bench's probe
-(phase_margin_wells, stretch). Both rows stand on signoff/pending. The
-loop run reads, at its operating point, the current and conductance of each
-diode of every junction, and stops where a conductance exceeds four times
-the diode's current over kT/q: at 39 of the row's 45 points (every point at
--40 C and 27 C, and codes 8 and 15 at 125 C but sf, code 8) ngspice's
-operating point, solved from the power-up's .nodeset, leaves doutcapcorner
-or doutcaparea with 0.07 uS to 0.17 mS at a current of picoamps, which its
-own card can't give and which would set the rail's load. The power-up
-transient shows no such current.
+(phase_margin_wells, stretch). Both rows stand on signoff/pending, with
+the records of their attempts under doc/attempts.
+
+The loop run does not solve its operating point with ddnwpsub in the
+block. ngspice's first iteration from the power-up's .nodeset, which does
+not reach the devices' inner nodes, failed there at 39 of the row's 45
+points, and its pseudo-transient fallback left doutcaparea and
+doutcapcorner with the companion conductance of its last 100 ns step
+(4.8 uS at 0.26 nA, tt, code 8, 27 C). The loop run therefore solves each
+junction alone, the kit's ddnwpsub at its well's voltage at the end of the
+power-up, and puts its current, conductance and capacitance into the loop
+deck in the junction's place, as a current source, a resistor and a
+capacitor. The bench stops where a junction's diode shows a conductance
+over four times its current over kT/q, where the loop deck's operating
+point needs the fallback, and where a net of the deck lies more than 10 mV
+from the power-up's end. At the six points where the iteration converged
+with ddnwpsub in the block, the two forms agree within 0.001 deg (29.4277
+and 29.4281 deg at tt, code 0, 125 C, from the signoff run at 303d13e and
+``signoff sim signoff/spoilt_gm.toml wells_loop``), and a test compares the
+stand-in with ddnwpsub through 1 Gohm in ac.
 
 A run of the wells bench on an intermediate layout with only the replica's
 well moved to rail (not kept) still lost Gm at code 0, 125 C. That run did

@@ -298,3 +298,15 @@ def test_pin_bias_outside_the_reference_fails():
     text = case("steered").replace("X22 xdac_vbc xdac_ngate iref", "X22 xdac_vbc xdac_ngate xdac_vbc")
     with pytest.raises(budget.BudgetError, match="belongs to no branch"):
         classify(text)
+
+
+# the operating point is held to the power-up's end, net by net of the deck
+def test_operating_point_off_the_power_up_fails():
+    folder = scratch("state")
+    (folder / "budget.raw").write_text(RAW.replace("v(vdd)", "v(rail)"))
+    (folder / "power_up_nodeset.spice").write_text(".nodeset v(rail)=3.3\n")
+    budget.check_operating_point(folder, "budget.raw", budget.BudgetError)
+    assert "rail 0 mV over 1 nodes" in (folder / "op_state.txt").read_text()
+    (folder / "power_up_nodeset.spice").write_text(".nodeset v(rail)=3.2\n")
+    with pytest.raises(budget.BudgetError, match="rail at 3.3 V against 3.2 V at the end of the power-up"):
+        budget.check_operating_point(folder, "budget.raw", budget.BudgetError)

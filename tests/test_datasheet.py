@@ -252,3 +252,38 @@ def test_changed_figure_is_caught():
 
 if __name__ == "__main__":
     sys.exit(harness(__file__))
+
+
+# a row recorded as out of reach names its records in the sentence
+def test_out_of_reach_row_names_its_records():
+    records = {"supply_current_wells": ["first attempt", "second attempt", "third attempt"]}
+    found = datasheet.unmet_sentences([ROW + ["missed"]], records)
+    assert found == ["The row supply_current_wells is not met: its worst figure is 21.03 nA at ff temp=125, against "
+                     "at most 15. The analysis and three recorded attempts, none of which kept every other row, leave "
+                     "it out of reach of the present structure (*first attempt*, *second attempt*, *third attempt*), "
+                     "so this is its best figure. It stands on signoff/pending."]
+    assert datasheet.unmet_sentences([ROW + ["met"]], records) == []
+
+
+@pytest.mark.parametrize("records, message", [
+    ('["doc/attempts/supply_current_wells_1.md", "doc/attempts/supply_current_wells_2.md"]', "names no three records"),
+    ('["doc/attempts/supply_current_wells_1.md", "doc/attempts/supply_current_wells_1.md", '
+     '"doc/attempts/supply_current_wells_2.md"]', "names no three records"),
+    ('["doc/attempts/supply_current_wells_1.md", "doc/attempts/supply_current_wells_2.md", "doc/attempts/none.md"]',
+     "the record doc/attempts/none.md of supply_current_wells is missing"),
+    ('"doc/attempts/supply_current_wells_1.md"', "names no three records"),
+    ('["Makefile", "doc/attempts/supply_current_wells_1.md", "doc/attempts/supply_current_wells_2.md"]',
+     "Makefile begins with no title"),
+], ids=["two", "one twice", "missing file", "not a list", "no title"])
+def test_bad_out_of_reach_fails(records, message):
+    config = scratch("out_of_reach") / "spoilt_gm.toml"
+    config.write_text(f'[[spec]]\nname = "supply_current_wells"\nout_of_reach = {records}\n')
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_out_of_reach(config)
+
+
+def test_project_out_of_reach_records_are_read():
+    records = datasheet.read_out_of_reach(datasheet.CONFIG)
+    assert sorted(records) == ["phase_margin_wells", "supply_current_wells"]
+    assert records["supply_current_wells"][0] == "supply_current_wells, attempt 1: replica at a quarter of its scale"
+    assert all(len(titles) == 3 for titles in records.values())

@@ -511,3 +511,74 @@ def test_script_fails_without_environment():
 
 if __name__ == "__main__":
     sys.exit(harness(__file__))
+
+
+# the operating point held to the power-up's end
+
+def test_nodeset_is_read_and_garbled_lines_fail():
+    folder = scratch("nodeset")
+    path = folder / loop.NODESET
+    path.write_text("* node voltages\n.nodeset v(rail)=1.0145\n.nodeset v(xdut.rrep)=1.01454\n")
+    assert loop.read_nodeset(path) == {"rail": 1.0145, "xdut.rrep": 1.01454}
+    path.write_text("* node voltages\n.nodeset v(rail)=one\n")
+    with pytest.raises(loop.LoopError, match="line 2 is not a .nodeset of one node"):
+        loop.read_nodeset(path)
+    path.write_text("* node voltages\n")
+    with pytest.raises(loop.LoopError, match="holds no node voltage"):
+        loop.read_nodeset(path)
+    path.unlink()
+    with pytest.raises(loop.LoopError, match="power_up_nodeset.spice is missing"):
+        loop.read_nodeset(path)
+
+
+def state(rail, vcm, inner=0.0):
+    return {"v(rail)": rail, "v(vcm)": vcm, "xdut.dump": inner, "i(vsupply)": -1e-8}
+
+
+END = {"rail": 1.0, "vcm": 0.4, "xdut.dump": 2.0}
+
+
+def test_state_just_inside_the_tolerance_passes():
+    tolerance = loop.STATE_TOLERANCE_V
+    assert loop.check_power_up_state(state(1.0 + 0.99 * tolerance, 0.4), END) == \
+        pytest.approx((0.99 * tolerance, "rail"))
+
+
+def test_state_just_past_the_tolerance_fails_naming_the_net():
+    tolerance = loop.STATE_TOLERANCE_V
+    with pytest.raises(loop.LoopError, match=r"not the power-up's state: vcm at 0\.4101 V against 0\.4 V"):
+        loop.check_power_up_state(state(1.0, 0.4 + 1.01 * tolerance), END)
+
+
+@pytest.mark.parametrize("rail, vcm, worst", [(1.004, 0.402, "rail"), (1.002, 0.404, "vcm")])
+def test_the_larger_difference_is_reported_in_either_order(rail, vcm, worst):
+    difference, name = loop.check_power_up_state(state(rail, vcm), END)
+    assert name == worst and difference == pytest.approx(0.004)
+
+
+# a net inside the block may float (dump at code 15) and is not compared
+def test_nets_inside_the_block_are_left_out():
+    assert loop.check_power_up_state(state(1.0, 0.4, inner=0.0), END)[1] in ("rail", "vcm")
+
+
+def test_state_without_rail_fails():
+    with pytest.raises(loop.LoopError, match="share no node rail"):
+        loop.check_power_up_state({"v(vcm)": 0.4}, END)
+
+
+def test_bench_deck_keeps_the_operating_point():
+    text = loop.TEMPLATE.read_text()
+    assert "\nop\nwrite $op_run all\nac dec" in text[text.index(".control"):]
+
+
+def test_fallback_operating_point_fails():
+    folder = scratch("fallback")
+    log = folder / "loop.log"
+    log.write_text("Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(loop.LoopError, match="only by ngspice's pseudo-transient fallback"):
+        loop.check_direct_solve(log)
+    log.write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    loop.check_direct_solve(log)
+    log.unlink()
+    with pytest.raises(loop.LoopError, match="loop.log is missing"):
+        loop.check_direct_solve(log)

@@ -417,31 +417,33 @@ def test_loop_run_cuts_the_pass_gate_of_the_block_with_junctions():
     assert f"XP rail {split.gate_net} vdd vdd sg13_hv_pmos w=2u l=10u" in lines
 
 
-# the junctions' state at the loop run's operating point
+# the junctions of the loop run, each alone at its voltage after the power-up
 
-def shown_log(pairs, temp="125.000000"):
+def shown_log(rows, temp="125.000000"):
     lines = [f"Doing analysis at TEMP = {temp} and TNOM = 27.000000"]
-    for current, conductance in pairs:
-        lines += ["     device d.xdut.xwells_rail.do", "      model xdut.xwells_rail:dsub",
-                  f"         id {current}", f"         gd {conductance}", ""]
+    for current, conductance, *capacitance in rows:
+        lines += ["     device d.xwells_rail.do", "      model xwells_rail:dsub",
+                  f"         id {current}", f"         gd {conductance}",
+                  f"         cd {capacitance[0] if capacitance else 1e-14}", ""]
     return "\n".join(lines) + "\n"
 
 
 def loop_junctions():
-    return [wells.Junction(well, "", "", f"leak_{well.net}_na", f"xwells_{well.net}") for well in WELLS]
+    return [wells.Junction(well, "", "", f"leak_{well.net}_na", f"xwells_{well.net}", f"wells_{well.net}")
+            for well in WELLS]
 
 
 def test_shows_name_every_diode_of_every_junction():
-    assert wells.show_lines(loop_junctions())[:2] == ["show d.xdut.xwells_rail.douter : id gd",
-                                                      "show d.xdut.xwells_rail.douteredge0 : id gd"]
+    assert wells.show_lines(loop_junctions())[:2] == ["show d.xwells_rail.douter : id gd cd",
+                                                      "show d.xwells_rail.douteredge0 : id gd cd"]
     assert len(wells.show_lines(loop_junctions())) == 8
 
 
 def test_consistent_junctions_pass_at_125_c():
     folder = scratch("shows_good")
     # reverse leakage with its tiny conductance, as ngspice gives at 125 C
-    (folder / "loop.log").write_text(shown_log([(-2.7e-9, 5.6e-13)] * 8))
-    temp, shown = wells.read_shows(folder / "loop.log", loop_junctions())
+    (folder / "junctions.log").write_text(shown_log([(-2.7e-9, 5.6e-13)] * 8))
+    temp, shown = wells.read_shows(folder / "junctions.log", loop_junctions())
     assert temp == 125.0 and len(shown) == 8
     wells.check_junction_state(temp, shown)
 
@@ -455,9 +457,9 @@ def test_consistent_junctions_pass_at_125_c():
 ], ids=["corner diode at 27 C", "area diode at 27 C", "floor", "just inside", "just past"])
 def test_conductance_against_current(current, conductance, passes):
     folder = scratch("shows_bound")
-    (folder / "loop.log").write_text(shown_log([(-1e-15, 1e-15)] * 3 + [(current, conductance)] + [(-1e-15, 1e-15)] * 4,
-                                               temp="125.000000"))
-    temp, shown = wells.read_shows(folder / "loop.log", loop_junctions())
+    (folder / "junctions.log").write_text(shown_log([(-1e-15, 1e-15)] * 3 + [(current, conductance)]
+                                                    + [(-1e-15, 1e-15)] * 4, temp="125.000000"))
+    temp, shown = wells.read_shows(folder / "junctions.log", loop_junctions())
     if passes:
         wells.check_junction_state(temp, shown)
     else:
@@ -473,29 +475,101 @@ def test_conductance_against_current(current, conductance, passes):
 ], ids=["one short", "no temperature", "garbled value", "gd missing"])
 def test_garbled_shows_fail(text, message):
     folder = scratch("shows_garbled")
-    (folder / "loop.log").write_text(text)
+    (folder / "junctions.log").write_text(text)
     with pytest.raises(wells.WellsError, match=message):
-        wells.read_shows(folder / "loop.log", loop_junctions())
+        wells.read_shows(folder / "junctions.log", loop_junctions())
 
 
 def test_nan_state_fails():
     folder = scratch("shows_nan")
-    (folder / "loop.log").write_text(shown_log([(float("nan"), float("nan"))] + [(-1e-15, 1e-15)] * 7))
-    temp, shown = wells.read_shows(folder / "loop.log", loop_junctions())
+    (folder / "junctions.log").write_text(shown_log([(float("nan"), float("nan"))] + [(-1e-15, 1e-15)] * 7))
+    temp, shown = wells.read_shows(folder / "junctions.log", loop_junctions())
     with pytest.raises(wells.WellsError, match="douter of the junction on rail has no operating point"):
         wells.check_junction_state(temp, shown)
 
 
-def test_shows_go_after_the_one_op():
-    folder = scratch("shows_deck")
-    deck = folder / "loop.spice"
-    deck.write_text("* deck\n.control\nop\nac dec 20 1 10\n.endc\n")
-    wells.add_shows(deck, loop_junctions())
+def test_junction_deck_takes_the_voltage_after_the_power_up():
+    folder = scratch("junction_deck")
+    voltages = {"xdut.wells_rail": 0.43, "xdut.wells_vdd": 3.3}
+    deck = wells.write_junction_deck(folder, CASES / "wells_block.spice", loop_junctions(), voltages)
     lines = deck.read_text().splitlines()
-    assert lines[2] == "op" and lines[3] == "show d.xdut.xwells_rail.douter : id gd" and lines[11] == "ac dec 20 1 10"
-    deck.write_text("* deck\n.control\nac dec 20 1 10\n.endc\n")
-    with pytest.raises(wells.WellsError, match="holds 0 lines 'op', not one"):
-        wells.add_shows(deck, loop_junctions())
+    assert "vxwells_rail wells_rail 0 0.43" in lines
+    assert "xwells_rail wells_rail 0 ddnwpsub ab=1200p pb=140u" in lines
+    assert "show d.xwells_rail.doutcaparea : id gd cd" in lines
+    with pytest.raises(wells.WellsError, match="no voltage of xdut.wells_rail"):
+        wells.write_junction_deck(folder, CASES / "wells_block.spice", loop_junctions(), {"xdut.wells_vdd": 3.3})
+
+
+# four diodes in reverse: the source carries their current less what the
+# resistor draws at the well's voltage
+def test_junction_becomes_source_resistor_and_capacitor():
+    junction = loop_junctions()[0]
+    shown = [(junction, diode, -1e-9, 1e-13, 2e-14) for diode in wells.JUNCTION_DIODES]
+    lines = wells.small_signal_lines(junction, shown, 0.5)
+    assert lines == ["ixwells_rail wells_rail vss dc 3.9998e-09", "rxwells_rail wells_rail vss 2.5e+12",
+                     "cxwells_rail wells_rail vss 8e-14"]
+    with pytest.raises(wells.WellsError, match="shows 0 S"):
+        wells.small_signal_lines(junction, [(junction, "douter", -1e-9, 0.0, 1e-14)], 0.5)
+
+
+def test_junction_line_is_replaced_once():
+    folder = scratch("linearise")
+    cells = folder / "loop_cells.spice"
+    cells.write_text("vwells_rail rail wells_rail 0\nxwells_rail wells_rail vss ddnwpsub ab=1200p pb=140u\n"
+                     "vwells_vdd vdd wells_vdd 0\nxwells_vdd wells_vdd vss ddnwpsub ab=800p pb=120u\n")
+    shown = [(junction, diode, -1e-9, 1e-13, 2e-14) for junction in loop_junctions() for diode in wells.JUNCTION_DIODES]
+    voltages = {"xdut.wells_rail": 0.5, "xdut.wells_vdd": 3.3}
+    wells.linearise_junctions(cells, loop_junctions(), shown, voltages)
+    lines = cells.read_text().splitlines()
+    assert not any("ddnwpsub ab=" in line for line in lines)
+    assert "ixwells_rail wells_rail vss dc 3.9998e-09" in lines and "cxwells_vdd wells_vdd vss 8e-14" in lines
+    with pytest.raises(wells.WellsError, match="holds 0 lines of xwells_rail, not one"):
+        wells.linearise_junctions(cells, loop_junctions(), shown, voltages)
+
+
+# the stand-in against the kit's ddnwpsub itself in a second simulation: a
+# 1 Gohm feed from 1 V, with ac, at 27 C
+def test_stand_in_matches_the_junction_in_ac():
+    folder = scratch("stand_in")
+    junction = loop_junctions()[0]
+    kit = f"""* ddnwpsub fed through 1 Gohm
+.include "{kit_models()}"
+.temp 27
+.options gmin=1e-15 abstol=1e-18 reltol=1e-6
+vfeed feed 0 dc 1 ac 1
+rfeed feed wells_rail 1e9
+xwells_rail wells_rail 0 ddnwpsub ab=1200p pb=140u
+.control
+set num_threads=1
+op
+print v(wells_rail)
+ac dec 10 1 1e6
+meas ac corner when vdb(wells_rail)=-3
+.endc
+.end
+"""
+    (folder / "kit.spice").write_text(kit)
+    loop.simulate(folder / "kit.spice", outputs=(), log_name="kit.log")
+    log = (folder / "kit.log").read_text()
+    voltage = float(re.search(r"^v\(wells_rail\) = (\S+)$", log, re.MULTILINE).group(1))
+    kit_corner = float(re.search(r"^corner\s*=\s*(\S+)", log, re.MULTILINE).group(1))
+
+    deck = wells.write_junction_deck(folder, kit_models(), [junction], {"xdut.wells_rail": voltage})
+    deck.write_text(deck.read_text().replace(f'.include "{kit_models()}"', f'.include "{kit_models()}"\n.temp 27'))
+    loop.simulate(deck, outputs=(), log_name=wells.JUNCTION_LOG)
+    temp, shown = wells.read_shows(folder / wells.JUNCTION_LOG, [junction])
+    assert temp == 27.0
+    stand_in = kit.replace("xwells_rail wells_rail 0 ddnwpsub ab=1200p pb=140u",
+                           "\n".join(wells.small_signal_lines(junction, shown, voltage))).replace(" vss ", " 0 ")
+    (folder / "stand_in.spice").write_text(stand_in)
+    loop.simulate(folder / "stand_in.spice", outputs=(), log_name="stand_in.log")
+    log = (folder / "stand_in.log").read_text()
+    assert float(re.search(r"^v\(wells_rail\) = (\S+)$", log, re.MULTILINE).group(1)) == \
+        pytest.approx(voltage, abs=1e-6)
+    # one pole at 1 / (2 pi 1 Gohm C), C about 0.2 pF for this well
+    corner = float(re.search(r"^corner\s*=\s*(\S+)", log, re.MULTILINE).group(1))
+    assert corner == pytest.approx(kit_corner, rel=0.01)
+    assert 300 < corner < 3000
 
 
 # hand figure against ngspice

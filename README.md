@@ -112,7 +112,7 @@ The whole-block benches share their surroundings of spoilt_gm (bench/surrounding
 | cm | Gm and the common-mode output current with the input common mode at vcm and 30 mV above and below it, outputs at vcm |
 | noise, cm2f | input-referred noise from 1 Hz to 1 kHz, and the common-mode current at twice the signal frequency |
 | budget | current of each branch, from ammeters inserted into the extracted netlist by bench/budget.py, at an operating point found as in the loop bench |
-| wells, wells_supply, wells_loop | with the junction of every n-well to the substrate added to the extracted netlist by bench/wells.py, from the kit's ddnwpsub diode and each well's drawn area and perimeter (bench/wells_layout.py), since extraction draws no such junction: Gm at 125 C against 27 C at codes 0, 8 and 15 (`--run drift`), the current into vdd at mid code as the dc bench takes it (`--run supply`), and the rail loop's phase margin by the loop bench's probe (`--run loop`) |
+| wells, wells_supply, wells_loop | with the junction of every n-well to the substrate added to the extracted netlist by bench/wells.py, from the kit's ddnwpsub diode and each well's drawn area and perimeter (bench/wells_layout.py), since extraction draws no such junction: Gm at 125 C against 27 C at codes 0, 8 and 15 (`--run drift`), the current into vdd at mid code as the dc bench takes it (`--run supply`), and the rail loop's phase margin by the loop bench's probe, with each junction put in as the current, conductance and capacitance that ddnwpsub alone has at its voltage after the power-up (`--run loop`) |
 | code_step | Gm while the code register steps the code 7 to 8, 8 to 7, 0 to 15 and 15 to 0 (100 ns edges, vd at 10 mV); bench/code_step_post.py takes the settling time into 1 % and the peak against the settled Gm |
 | core_dc, dac_tune | gm_core and tune_dac on their own |
 | mirror | ratio error of mirror_11248 with its outputs swept from 0.5 V to 2.2 V at 1 nA a unit (library) |

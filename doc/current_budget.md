@@ -37,7 +37,7 @@ Figures are at mid code 8 with vd = 0.
 | Amplifier tail and floor, to vss | | 1.8659 | 2.4859 |
 | Dumped to vss, within the replica branch | | 1.6453 | 2.1606 |
 
-The tune array carries 15.5 units at every code. At tt, 27 C its 3.645 nA is 15.5 times the PTAT unit current of 0.235 nA within 0.1 %, the 1.645 nA dumped is the 7 units of the branches that are off at code 8, and the 2.000 nA left for the replica is Itune, 8.5 units. The amplifier carries its tail, 0.70 Itune as before, and the floor's two units (0.47 nA). The reference carries the 0.235 nA of the PTAT source and the mirror unit into ngate's diodes as much again. The logic branch is the low-swing supply of the switch drivers, whose sink on nbias draws about 1.7 units. At tt, 27 C the total is 2.8 nA above the plan's 7.6 nA, the price of steering and of the bias of case 22 (*Design review*, section Review of the signed-off block). At ff, 125 C, 3.6 V the branches grow by about the PTAT ratio of 1.33 to 13.78 nA. This bench, like the dc bench of the supply_current row, runs on the extracted netlist, which has no junction between an n-well and the substrate. With those junctions added as the wells bench adds them, the block draws 21.03 nA at ff, 125 C, 3.6 V (supply_current_wells, `signoff sim signoff/spoilt_gm.toml wells_supply --corner ff --at temp=125`): the 13.78 nA of the branches and 7.26 nA of well leakage, 2.70 nA of it from rail through the pass device (the wells of gm_core and gm_replica) and 4.56 nA straight from vdd (the wells of tune_dac, gm_amp and the pass device), as the bench's table of wells gives them. That misses the limit of 15 nA, and the row stands on signoff/pending.
+The tune array carries 15.5 units at every code. At tt, 27 C its 3.645 nA is 15.5 times the PTAT unit current of 0.235 nA within 0.1 %, the 1.645 nA dumped is the 7 units of the branches that are off at code 8, and the 2.000 nA left for the replica is Itune, 8.5 units. The amplifier carries its tail, 0.70 Itune as before, and the floor's two units (0.47 nA). The reference carries the 0.235 nA of the PTAT source and the mirror unit into ngate's diodes as much again. The logic branch is the low-swing supply of the switch drivers, whose sink on nbias draws about 1.7 units. At tt, 27 C the total is 2.8 nA above the plan's 7.6 nA, the price of steering and of the bias of case 22 (*Design review*, section Review of the signed-off block). At ff, 125 C, 3.6 V the branches grow by about the PTAT ratio of 1.33 to 13.78 nA. This bench, like the dc bench of the supply_current row, runs on the extracted netlist, which has no junction between an n-well and the substrate. With those junctions added as the wells bench adds them, the block draws 21.03 nA at ff, 125 C, 3.6 V (supply_current_wells, `signoff sim signoff/spoilt_gm.toml wells_supply --corner ff --at temp=125`): the 13.78 nA of the branches and 7.26 nA of well leakage, 2.70 nA of it from rail through the pass device (the wells of gm_core and gm_replica) and 4.56 nA straight from vdd (the wells of tune_dac, gm_amp and the pass device), as the bench's table of wells gives them. That misses the limit of 15 nA. At ff, 125 C the core, the replica's tune current, the amplifier tail, the reference and the wells of gm_core, gm_replica, gm_amp and the pass device already add up to 14.52 nA before the tune array's own well, its logic, steering and the amplifier floor, so the row is out of reach of the present structure (*supply_current_wells, attempt 3: the tune array without its n-well*, section Analysis) and stands on signoff/pending.
 
 The dc bench reports a supply_current of 13.78 nA at ff, 125 C, within 0.001 nA of this bench.
 
