@@ -414,10 +414,10 @@ def read_nodeset(path, error=None):
 
 
 # the state found must be the one the power-up ended in, rather than another
-# state of the block (which differs by hundreds of mV). It compares the nets of the bench deck, the block's
-# ports among them: a net inside the block can float, as dump does at code
-# 15 with every branch steered to cas, and take longer than the power-up to
-# settle
+# state of the block (which differs by hundreds of mV). Only the nets of the
+# bench deck are compared, the block's ports among them: a net inside the
+# block can float, as dump does at code 15 with every branch steered to cas,
+# and take longer than the power-up to settle
 def state_difference(values, nodeset, needed=("rail",), error=None):
     error = error or LoopError
     found = {}
@@ -434,8 +434,11 @@ def state_difference(values, nodeset, needed=("rail",), error=None):
 
 
 def check_power_up_state(values, nodeset, needed=("rail",), tolerance=STATE_TOLERANCE_V, error=None):
+    return judge_state(*state_difference(values, nodeset, needed, error)[:4], tolerance, error)
+
+
+def judge_state(difference, name, value, end, tolerance=STATE_TOLERANCE_V, error=None):
     error = error or LoopError
-    difference, name, value, end, _ = state_difference(values, nodeset, needed, error)
     if difference > tolerance:
         raise error(f"the operating point is not the power-up's state: {name} at {value:.6g} V against "
                     f"{end:.6g} V at the end of the power-up (tolerance {tolerance * 1e3:g} mV)")
@@ -470,10 +473,10 @@ def check_operating_point(folder, run=OP_RUN, error=None):
     folder = Path(folder)
     (folder / STATE_NOTE).unlink(missing_ok=True)
     values, nodeset = read_operating_point(folder / run, error), read_nodeset(folder / NODESET, error)
-    difference, name, _, _, count = state_difference(values, nodeset, error=error)
+    difference, name, value, end, count = state_difference(values, nodeset, error=error)
     (folder / STATE_NOTE).write_text(f"largest difference from the power-up's end: {name} {difference * 1e3:.4g} mV "
                                      f"over {count} nodes\n")
-    return check_power_up_state(values, nodeset, error=error)
+    return judge_state(difference, name, value, end, error=error)
 
 
 def power_up_include(folder):
