@@ -25,4 +25,4 @@ The limits are 8 % for gm_flatness and 15 nA for both supply rows. Without the j
 
 ## Mended
 
-Nothing is mended for the crossings yet. supply_current_wells misses at 125 C in every corner of the specification as well, and its cause is that of the row wells in *Design review*, section Review of the signed-off block.
+Nothing is mended for the crossings yet. supply_current_wells misses at 125 C in every corner of the specification as well, and its cause is that of the row wells in *Design review*, section Review of the signed-off block. Like that row, it stands on signoff/pending as out of reach of the present structure (*supply_current_wells, attempt 3: the tune array without its n-well*, section Analysis).
