@@ -79,7 +79,7 @@ Limits, worst figures and the place of the worst figure, as signoff's specificat
 | dac_itune_high | Itune at code 15, iref from the PTAT model | no limit | 3.644 | 2.8305 | nA | tt temp=-40 | 2.8299 | 4.7765 | measured (stretch) |
 | wells_leakage | junction leakage of every n-well to the substrate at 125 C, from the kit's diode models, which the supply_current row does not see | no limit |  | 7.2571 | nA | tt code=0 temp=125 | 7.2554 | 7.2587 | measured (stretch) |
 | supply_current_wells | current into vdd at mid code, vd = 0, with the junction of every n-well to the substrate added as the wells bench adds them | at most 15 | 10.38 | 21.032 | nA | ff temp=125 | 8.0505 | 21.032 | missed |
-| phase_margin_wells | phase margin of the rail loop by the loop bench's probe, with the junction of every n-well to the substrate added as the wells bench adds them. The run stops where ngspice's operating point leaves a diode of a junction with a conductance that its current can't give (*Design review*, section n-well junctions); signoff/pending gives the figures of the other points. | at least 45 |  |  | deg |  |  |  | not measured (stretch) |
+| phase_margin_wells | phase margin of the rail loop by the loop bench's probe, with the junction of every n-well to the substrate added as the wells bench adds them. Each junction enters the loop deck as the current, conductance and capacitance of the kit's ddnwpsub at its voltage after the power-up (*Design review*, section n-well junctions). | at least 45 | 60.72 to 77.84 | 28.793 | deg | ff code=0 temp=125 | 28.793 | 79.337 | missed (stretch) |
 | noise_density | input-referred density of vd at 1 kHz, mid code | no limit | 496.9 | 429.88 | nV/rtHz | tt temp=-40 | 425.81 | 612.48 | measured (stretch) |
 | budget_core | current of the pass device, which feeds gm_core at mid code, vd = 0 | no limit | 3.992 | 3.1014 | nA | tt temp=-40 | 3.1008 | 5.244 | measured (stretch) |
 | budget_replica | current of the tune array at mid code, vd = 0: into the replica, and from the branches that are off into the dump | no limit | 3.645 | 2.8311 | nA | tt temp=-40 | 2.8303 | 4.8141 | measured (stretch) |
@@ -89,7 +89,7 @@ Limits, worst figures and the place of the worst figure, as signoff's specificat
 | budget_dump | part of the tune array's current that the branches that are off send to vss through the dump at mid code, vd = 0 | no limit | 1.645 | 1.278 | nA | tt temp=-40 | 1.2777 | 2.1606 | measured (stretch) |
 | gm_shape_points | Gm at vd = 75 mV from vd held at 73 mV and 77 mV, less Gm there from the ramp's 9 mV window, as a share of Gm(0) | no limit | -0.02967 to 0.05574 | 0.055744 | % | tt code=0 points=1 | -0.029671 | 0.055744 | measured (stretch) |
 
-The row line_step_down has no figure at some or all of its points; it stands on signoff/pending. The row line_step_down_codes has no figure at some or all of its points; it stands on signoff/pending. The row supply_rejection has no figure at some or all of its points; it stands on signoff/pending. The row supply_current_wells is not met: its worst figure is 21.032 nA at ff temp=125, against at most 15. It stands on signoff/pending. The row phase_margin_wells has no figure at some or all of its points; it stands on signoff/pending.
+The row line_step_down has no figure at some or all of its points; it stands on signoff/pending. The row line_step_down_codes has no figure at some or all of its points; it stands on signoff/pending. The row supply_rejection has no figure at some or all of its points; it stands on signoff/pending. The row supply_current_wells is not met: its worst figure is 21.032 nA at ff temp=125, against at most 15. The analysis and three recorded attempts, none of which kept every other row, leave it out of reach of the present structure (*supply_current_wells, attempt 1: replica at a quarter of its scale*, *supply_current_wells, attempt 2: no steering in the tune array*, *supply_current_wells, attempt 3: the tune array without its n-well*), so this is its best figure. It stands on signoff/pending. The stretch row phase_margin_wells is not met: its worst figure is 28.793 deg at ff code=0 temp=125, against at least 45. The analysis and three recorded attempts, none of which kept every other row, leave it out of reach of the present structure (*phase_margin_wells, attempt 1: a larger compensation capacitor*, *phase_margin_wells, attempt 2: less amplifier current, and capacitance on rail or rrep*, *phase_margin_wells, attempt 3: the rail wells' leakage taken off the pass device*), so this is its best figure. It stands on signoff/pending.
 
 ## Gm against vd
 
@@ -146,7 +146,7 @@ The largest error is 1.21 % at code 15, -40 C. The supply current is reported an
 
 ## Runs
 
-The page was made at commit 98747f012aa8 (2026-12-24), from the runs then in build/.
+The page was made at commit d9991ef12bd6 (2026-12-25), from the runs then in build/.
 
 | Figures | Run |
 |---|---|
