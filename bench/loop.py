@@ -594,6 +594,14 @@ def loop_figures(frequency, gain):
     return {"pm_deg": margin, "unity_hz": unity, "dc_gain_db": decibels[0]}
 
 
+# the figures of a loop run, once its operating point has passed both checks
+def checked_figures(folder, error=None):
+    folder = Path(folder)
+    check_direct_solve(folder / "loop.log", error)
+    check_operating_point(folder, error=error)
+    return loop_figures(*read_runs(folder))
+
+
 def read_runs(folder):
     folder = Path(folder)
     frequency, first = read_raw(folder / VOLTAGE_RUN, PROBE_VECTORS)
@@ -614,9 +622,7 @@ def run_bench(netlist, header, folder, root, cell, code=MID_CODE):
     deck = write_deck(folder, cell, split, header, root, code)
     power_up(deck)
     simulate(deck)
-    check_direct_solve(Path(folder) / "loop.log")
-    check_operating_point(folder)
-    return loop_figures(*read_runs(folder))
+    return checked_figures(folder)
 
 
 def bench_main(name, description, run, argv=None):

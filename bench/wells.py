@@ -9,9 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from loop import (BENCH_NETS, NODESET, LoopError, bench_main, cell_block, check_direct_solve, check_operating_point,
-                  keyword, loop_figures, power_up, read_element, read_nodeset, read_runs, read_statements, simulate,
-                  split_pass_gate, subckt_ports, words)
+from loop import (BENCH_NETS, NODESET, LoopError, bench_main, cell_block, checked_figures, keyword, power_up,
+                  read_element, read_nodeset, read_statements, simulate, split_pass_gate, subckt_ports, words)
 from loop import write_deck as write_loop_deck
 
 LAYOUT_HELPER = Path(__file__).resolve().parent / "wells_layout.py"
@@ -617,9 +616,7 @@ def run_bench(netlist, header, folder, root, cell, code, gds=None, schematic=Non
         power_up(deck, uic=True)
         loop_junctions(folder, header, junctions)
         simulate(deck)
-        check_direct_solve(folder / "loop.log", WellsError)
-        check_operating_point(folder, error=WellsError)
-        return loop_figures(*read_runs(folder))
+        return checked_figures(folder, WellsError)
     template, names = (SUPPLY_TEMPLATE, SUPPLY_FIGURES) if run == "supply" else (DECK_TEMPLATE, DRIFT_FIGURES)
     deck = write_deck(folder, modified, header, root, code, junctions, template)
     simulate(deck, outputs=(), log_name=LOG)
